@@ -1,0 +1,75 @@
+"""Production trim of full scale: bisect the five trim bits against ngspice at level 4."""
+
+import os
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from elvane.spice import figures, run_ngspice
+from elvane.trim import trim_search
+
+ROOT = Path(__file__).resolve().parent.parent
+
+DECK = """elvane full scale at trim code {code}
+.include {header}
+.include {netlist}
+{top}
+vdd vdd 0 {{vdd}}
+vrefs vrefs 0 {{vref}}
+rref vrefs vref 1k
+
+* clock held low, so the latches are transparent, and level 4 on the selects
+rclk 0 clk 100
+vselh selh 0 {{vdd}}
+{selects}
+vtrimh trimh 0 {{vdd}}
+{trims}
+xdut vdd 0 vref clk sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 trim0 trim1 trim2 trim3 trim4 outp outn elvane
+
+vcmp cmp 0 {{vcm}}
+vcmn cmn 0 {{vcm}}
+rlp cmp outp 100
+rln cmn outn 100
+
+.control
+op
+let full_scale = -i(vcmp) - i(vcmn)
+print full_scale
+.endc
+.end
+"""
+
+
+def top_level():
+    # the listed cells come from the sign-off netlist, so only the top level is taken from its file
+    text = (ROOT / "circuits" / "elvane.spice").read_text()
+    return "\n".join(line for line in text.splitlines() if not re.match(r"\s*\.include", line, re.I))
+
+
+def deck(code):
+    selects = "\n".join(f"rsel{i} {'selh' if i < 4 else '0'} sel{i} 100" for i in range(8))
+    trims = "\n".join(f"rtrim{bit} {'trimh' if code >> bit & 1 else '0'} trim{bit} 1k" for bit in range(5))
+    return DECK.format(code=code, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
+                       top=top_level(), selects=selects, trims=trims)
+
+
+def measure(code):
+    log = run_ngspice(deck(code), Path(os.environ["SIGNOFF_DIR"]), f"trim{code:02d}")
+    return figures(log)["full_scale"]
+
+
+def main():
+    result = trim_search(measure)
+    if result is None:
+        print("trim: no value, the measured currents are not a working trim curve")
+        return
+    print(f"trim_code = {result.code}")
+    print(f"fs_trimmed_error_pct = {result.trimmed_error_pct:.4f}")
+    print(f"fs_untrimmed_error_pct = {result.untrimmed_error_pct:.4f}")
+    print(f"largest_nominal_step_pct = {result.step_pct:.4f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,70 @@
+* elvane unit array, latches, clock spine and dummies
+
+.include unit.spice
+.include latch.spice
+
+.subckt array vdd vss vbn vbc clk d0 d1 d2 d3 d4 d5 d6 d7 outp outn
+
+* latches and units, element i steers to outp when d<i> is high
+xl0 vdd vss clk d0 gp0 gn0 latch
+xu0 vss vbn vbc gp0 gn0 outp outn unit
+xl1 vdd vss clk d1 gp1 gn1 latch
+xu1 vss vbn vbc gp1 gn1 outp outn unit
+xl2 vdd vss clk d2 gp2 gn2 latch
+xu2 vss vbn vbc gp2 gn2 outp outn unit
+xl3 vdd vss clk d3 gp3 gn3 latch
+xu3 vss vbn vbc gp3 gn3 outp outn unit
+xl4 vdd vss clk d4 gp4 gn4 latch
+xu4 vss vbn vbc gp4 gn4 outp outn unit
+xl5 vdd vss clk d5 gp5 gn5 latch
+xu5 vss vbn vbc gp5 gn5 outp outn unit
+xl6 vdd vss clk d6 gp6 gn6 latch
+xu6 vss vbn vbc gp6 gn6 outp outn unit
+xl7 vdd vss clk d7 gp7 gn7 latch
+xu7 vss vbn vbc gp7 gn7 outp outn unit
+
+* clock spine, equal branches to every latch
+cck0 clk vss 4f
+cck1 clk vss 4f
+cck2 clk vss 4f
+cck3 clk vss 4f
+cck4 clk vss 4f
+cck5 clk vss 4f
+cck6 clk vss 4f
+cck7 clk vss 4f
+
+* dummy ring around the source matrix
+xdum0 vss vss vss vss sky130_fd_pr__nfet_01v8 w=5.25 l=4.25 ad=1.52 as=1.52 pd=11.08 ps=11.08
+xdum1 vss vss vss vss sky130_fd_pr__nfet_01v8 w=5.25 l=4.25 ad=1.52 as=1.52 pd=11.08 ps=11.08
+xdum2 vss vss vss vss sky130_fd_pr__nfet_01v8 w=5.25 l=4.25 ad=1.52 as=1.52 pd=11.08 ps=11.08
+xdum3 vss vss vss vss sky130_fd_pr__nfet_01v8 w=5.25 l=4.25 ad=1.52 as=1.52 pd=11.08 ps=11.08
+xdum4 vss vss vss vss sky130_fd_pr__nfet_01v8 w=5.25 l=4.25 ad=1.52 as=1.52 pd=11.08 ps=11.08
+xdum5 vss vss vss vss sky130_fd_pr__nfet_01v8 w=5.25 l=4.25 ad=1.52 as=1.52 pd=11.08 ps=11.08
+xdum6 vss vss vss vss sky130_fd_pr__nfet_01v8 w=5.25 l=4.25 ad=1.52 as=1.52 pd=11.08 ps=11.08
+xdum7 vss vss vss vss sky130_fd_pr__nfet_01v8 w=5.25 l=4.25 ad=1.52 as=1.52 pd=11.08 ps=11.08
+xdum8 vss vss vss vss sky130_fd_pr__nfet_01v8 w=5.25 l=4.25 ad=1.52 as=1.52 pd=11.08 ps=11.08
+xdum9 vss vss vss vss sky130_fd_pr__nfet_01v8 w=5.25 l=4.25 ad=1.52 as=1.52 pd=11.08 ps=11.08
+xdum10 vss vss vss vss sky130_fd_pr__nfet_01v8 w=5.25 l=4.25 ad=1.52 as=1.52 pd=11.08 ps=11.08
+xdum11 vss vss vss vss sky130_fd_pr__nfet_01v8 w=5.25 l=4.25 ad=1.52 as=1.52 pd=11.08 ps=11.08
+xdum12 vss vss vss vss sky130_fd_pr__nfet_01v8 w=5.25 l=4.25 ad=1.52 as=1.52 pd=11.08 ps=11.08
+xdum13 vss vss vss vss sky130_fd_pr__nfet_01v8 w=5.25 l=4.25 ad=1.52 as=1.52 pd=11.08 ps=11.08
+xdum14 vss vss vss vss sky130_fd_pr__nfet_01v8 w=5.25 l=4.25 ad=1.52 as=1.52 pd=11.08 ps=11.08
+xdum15 vss vss vss vss sky130_fd_pr__nfet_01v8 w=5.25 l=4.25 ad=1.52 as=1.52 pd=11.08 ps=11.08
+xdum16 vss vss vss vss sky130_fd_pr__nfet_01v8 w=5.25 l=4.25 ad=1.52 as=1.52 pd=11.08 ps=11.08
+xdum17 vss vss vss vss sky130_fd_pr__nfet_01v8 w=5.25 l=4.25 ad=1.52 as=1.52 pd=11.08 ps=11.08
+xdum18 vss vss vss vss sky130_fd_pr__nfet_01v8 w=5.25 l=4.25 ad=1.52 as=1.52 pd=11.08 ps=11.08
+xdum19 vss vss vss vss sky130_fd_pr__nfet_01v8 w=5.25 l=4.25 ad=1.52 as=1.52 pd=11.08 ps=11.08
+xdum20 vss vss vss vss sky130_fd_pr__nfet_01v8 w=5.25 l=4.25 ad=1.52 as=1.52 pd=11.08 ps=11.08
+xdum21 vss vss vss vss sky130_fd_pr__nfet_01v8 w=5.25 l=4.25 ad=1.52 as=1.52 pd=11.08 ps=11.08
+xdum22 vss vss vss vss sky130_fd_pr__nfet_01v8 w=5.25 l=4.25 ad=1.52 as=1.52 pd=11.08 ps=11.08
+xdum23 vss vss vss vss sky130_fd_pr__nfet_01v8 w=5.25 l=4.25 ad=1.52 as=1.52 pd=11.08 ps=11.08
+xdum24 vss vss vss vss sky130_fd_pr__nfet_01v8 w=5.25 l=4.25 ad=1.52 as=1.52 pd=11.08 ps=11.08
+xdum25 vss vss vss vss sky130_fd_pr__nfet_01v8 w=5.25 l=4.25 ad=1.52 as=1.52 pd=11.08 ps=11.08
+xdum26 vss vss vss vss sky130_fd_pr__nfet_01v8 w=5.25 l=4.25 ad=1.52 as=1.52 pd=11.08 ps=11.08
+xdum27 vss vss vss vss sky130_fd_pr__nfet_01v8 w=5.25 l=4.25 ad=1.52 as=1.52 pd=11.08 ps=11.08
+
+* output wires
+cwp outp vss 30f
+cwn outn vss 30f
+
+.ends array

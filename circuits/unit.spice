@@ -1,0 +1,19 @@
+* elvane unit current cell
+
+.subckt unit vss vbn vbc gp gn outp outn
+
+* source, four segments of the common-centroid matrix
+* w*l = 89 um2 in all, gm/id near 6.5 at tt, sigma(i)/i about 0.25 %
+xms1 s vbn vss vss sky130_fd_pr__nfet_01v8 w=5.25 l=4.25 ad=1.52 as=1.52 pd=11.08 ps=11.08
+xms2 s vbn vss vss sky130_fd_pr__nfet_01v8 w=5.25 l=4.25 ad=1.52 as=1.52 pd=11.08 ps=11.08
+xms3 s vbn vss vss sky130_fd_pr__nfet_01v8 w=5.25 l=4.25 ad=1.52 as=1.52 pd=11.08 ps=11.08
+xms4 s vbn vss vss sky130_fd_pr__nfet_01v8 w=5.25 l=4.25 ad=1.52 as=1.52 pd=11.08 ps=11.08
+
+* cascode, lvt and narrow to keep vbc low and node x small
+xmc x vbc s vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* switch pair, lvt because their sources sit near 0.8 v
+xswp outp gp x vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xswn outn gn x vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+.ends unit
