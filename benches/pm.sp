@@ -11,15 +11,10 @@ vrefsrc vrefin 0 {vref}
 rref vrefin vrefpin 1k
 
 xref vdd 0 vrefpin vbp oa ng reference
-xmir vdd 0 vbp vbn vbc t0 t1 t2 t3 t4 mirror
+xmir vdd 0 vbp vbn vbc trim0 trim1 trim2 trim3 trim4 mirror
 
-* trim code 10000
-vtrimhigh trimhigh 0 {vdd}
-rt0 t0 0 1k
-rt1 t1 0 1k
-rt2 t2 0 1k
-rt3 t3 0 1k
-rt4 t4 trimhigh 1k
+* trim at the production code of this corner
+.include trim_pins.spice
 
 * tian probe, current injected on the op-amp side
 vprobe ng oa dc 0 ac 0

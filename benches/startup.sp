@@ -20,12 +20,8 @@ rsel5 0 sel5 100
 rsel6 0 sel6 100
 rsel7 0 sel7 100
 
-* trim at 10000
-rtrim4 vdd trim4 1k
-rtrim3 0 trim3 1k
-rtrim2 0 trim2 1k
-rtrim1 0 trim1 1k
-rtrim0 0 trim0 1k
+* trim at the production code of this corner, from the ramping supply
+.include trim_pins.spice
 
 xdut vdd 0 vref clk sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 trim0 trim1 trim2 trim3 trim4 outp outn elvane
 

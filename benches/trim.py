@@ -1,5 +1,3 @@
-"""Production trim of full scale: bisect the five trim bits against ngspice at level 4."""
-
 import os
 import re
 import sys
@@ -60,11 +58,23 @@ def measure(code):
     return figures(log)["full_scale"]
 
 
+def table_code(process):
+    # the other benches run at these codes, so a stale table fails here
+    text = (ROOT / "benches" / "trim_codes.spice").read_text()
+    match = re.search(rf"(?m)^\.param trim_code_{process}=(\d+)\s*$", text)
+    if not match:
+        raise SystemExit(f"benches/trim_codes.spice has no code for process {process}")
+    return int(match[1])
+
+
 def main():
     result = trim_search(measure)
     if result is None:
         print("trim: no value, the measured currents are not a working trim curve")
         return
+    listed = table_code(os.environ["SIGNOFF_PROCESS"])
+    if listed != result.code:
+        raise SystemExit(f"trim code {result.code} found, benches/trim_codes.spice lists {listed}: run make trim-table")
     print(f"trim_code = {result.code}")
     print(f"fs_trimmed_error_pct = {result.trimmed_error_pct:.4f}")
     print(f"fs_untrimmed_error_pct = {result.untrimmed_error_pct:.4f}")

@@ -22,7 +22,7 @@ xms1 sense vbpf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=4 nf=15 ad=1.16 as=1
 xms2a sense vdd sd1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ three in series sink about 1 uA, a fifth of xms1
 xms2b sd1 vdd sd2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ split because l=20 fails the ss model check
 xms2c sd2 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xms2b
-xms5 kick sense vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter, off once started
+xms5 kick sense vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small inverter, lvt like every pfet of the bias, off once started
 xms6 kick sense vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter
 xms7 vbpf kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tens of uA, pulls the filter cap down in about 0.1 us
 

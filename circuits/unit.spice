@@ -13,7 +13,8 @@ xms4 s vbn vss vss sky130_fd_pr__nfet_01v8 w=5.25 l=4.25 ad=1.52 as=1.52 pd=11.0
 xmc x vbc s vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * switch pair, lvt because their sources sit near 0.8 v
-xswp outp gp x vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xswn outn gn x vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* w=5 keeps x above 0.70 v at ss_cold once trimmed; two fingers share the source on x
+xswp outp gp x vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=2 ad=1.45 as=0.73 pd=11.16 ps=5.58
+xswn outn gn x vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=2 ad=1.45 as=0.73 pd=11.16 ps=5.58
 
 .ends unit
