@@ -51,11 +51,15 @@ Long start-up pull-down refused by the model
 Simulation
 ----------
 
-Transient stalled at the first clock edge
-   With the XSPICE bridges of the co-simulation in a deck, ngspice reduces
-   trtol to 1, and the trapezoidal method stopped on a time step of 1e-23 s at
-   a clock edge (first seen at 37 ns in the power bench). Gear integration, set
-   for every bench in the configuration, runs through.
+Transient stalled at a clock edge
+   With the XSPICE bridges of the co-simulation in a deck, the power and levels
+   benches stopped on a time step of 1e-23 s at 37 ns or 482 ns, on the branch
+   of an idle source (the clock or a trim pin). Gear integration alone moved
+   the stop but did not remove it, and nor did tighter time steps, a lower
+   integration order or a smaller trtol. A current tolerance of 100 pA
+   (abstol = 1e-10, against the default of 1 pA) runs through with either
+   method. It is set for every bench, with Gear integration, and is far below
+   the 1 % of 100 uA that the levels are read to.
 
 Co-simulation library name
    ngspice vlnggen names its library after the first source with a .v suffix

@@ -65,7 +65,8 @@ Findings on the plan
      - MNs at gm/Id = 5 leaves 25 mV of stack headroom at ff_hot, and at 6.5
        only at ss_cold the matching reaches 0.42 %.
      - degrades margin
-     - MNs is four segments of 5.25/4.25 (89 um2), gm/Id 6.2 at tt.
+     - MNs is four segments of 5.25/4.25 (89 um2), gm/Id 6.6 at tt, 7.9 at
+       ss_cold and 5.4 at ff_hot.
      - ``function`` row at ff_hot (pending until met) and ``unit_mismatch``.
    * - 8
      - A start-up bench with the clock running takes hours for a 100 us ramp.

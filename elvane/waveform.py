@@ -24,9 +24,15 @@ def read_wrdata(path):
     if not np.all(np.isfinite(data)):
         row = int(np.argwhere(~np.isfinite(data))[0][0])
         raise ValueError(f"{path}: value not finite in data row {row + 1}")
-    if np.any(np.diff(data[:, 0]) <= 0):
-        row = int(np.argmax(np.diff(data[:, 0]) <= 0))
-        raise ValueError(f"{path}: time does not increase after data row {row + 1}")
+    if np.any(np.diff(data[:, 0]) < 0):
+        row = int(np.argmax(np.diff(data[:, 0]) < 0))
+        raise ValueError(f"{path}: time goes back after data row {row + 1}")
+
+    # xspice events repeat a time point while the bridges settle; the last sample holds
+    last = np.append(np.diff(data[:, 0]) > 0, True)
+    data = data[last]
+    if data.shape[0] < 2:
+        raise ValueError(f"{path}: {data.shape[0]} distinct time points, at least 2 are needed")
 
     return {name: data[:, index].copy() for index, name in enumerate(names)}
 

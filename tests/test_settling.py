@@ -70,12 +70,39 @@ def test_settle_figure_missing_column():
         settle_figure(record)
 
 
+def switch_nodes(record, lowest, unit):
+    # unit `unit` dips to `lowest` for one sample, every other stays at 0.8 V
+    nodes = {f"x{index}": np.full_like(record["time"], 0.8) for index in range(8)}
+    nodes[f"x{unit}"][len(record["time"]) // 15 * 5] = lowest
+    return nodes
+
+
 def test_settle_post(tmp_path):
     record = step_record(0.3e-9, 0.5e-9)
+    record |= switch_nodes(record, 0.71, 5)
     write_wrdata(tmp_path / "settle.dat", {name: record[name][::5] for name in record})
     result = run_post("elvane.settle_post", tmp_path)
     assert result.returncode == 0, result.stderr
-    assert figure_lines(result.stdout)["settle_ns"] == pytest.approx(expected_ns(0.5e-9), rel=5e-3)
+    figures = figure_lines(result.stdout)
+    assert figures["settle_ns"] == pytest.approx(expected_ns(0.5e-9), rel=5e-3)
+    assert figures["x_min_v"] == pytest.approx(0.71)
+
+
+def test_settle_post_without_switch_nodes_fails(tmp_path):
+    record = step_record(0.3e-9, 0.5e-9)
+    write_wrdata(tmp_path / "settle.dat", {name: record[name][::5] for name in record})
+    assert run_post("elvane.settle_post", tmp_path).returncode != 0
+
+
+def test_settle_post_prints_nothing_for_a_dead_dac(tmp_path):
+    record = step_record(0.3e-9, 0.5e-9)
+    record["ip"] = np.zeros_like(record["time"])
+    record["in"] = np.zeros_like(record["time"])
+    record |= switch_nodes(record, 0.5, 0)
+    write_wrdata(tmp_path / "settle.dat", {name: record[name][::5] for name in record})
+    result = run_post("elvane.settle_post", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figure_lines(result.stdout) == {}
 
 
 def test_settle_post_fails_without_data(tmp_path):

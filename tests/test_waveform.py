@@ -75,3 +75,10 @@ def test_clock_edges_need_a_clock():
     time = np.linspace(0, 1, 11)
     with pytest.raises(ValueError):
         clock_edges(time, np.full(11, 1.8), "fall")
+
+
+def test_read_wrdata_keeps_the_last_sample_of_a_repeated_time():
+    record = read_wrdata(CASES / "repeated_time.dat")
+    assert record["time"] == pytest.approx([0, 1e-11, 2e-11])
+    assert record["clk"] == pytest.approx([0, 0.95, 1.8])
+    assert record["ip"] == pytest.approx([1e-4, 1.6e-4, 2e-4])
