@@ -72,13 +72,13 @@ def main():
     if result is None:
         print("trim: no value, the measured currents are not a working trim curve")
         return
-    listed = table_code(os.environ["SIGNOFF_PROCESS"])
-    if listed != result.code:
-        raise SystemExit(f"trim code {result.code} found, benches/trim_codes.spice lists {listed}: run make trim-table")
     print(f"trim_code = {result.code}")
     print(f"fs_trimmed_error_pct = {result.trimmed_error_pct:.4f}")
     print(f"fs_untrimmed_error_pct = {result.untrimmed_error_pct:.4f}")
     print(f"largest_nominal_step_pct = {result.step_pct:.4f}")
+    listed = table_code(os.environ["SIGNOFF_PROCESS"])
+    if listed != result.code:
+        raise SystemExit(f"trim code {result.code} found, benches/trim_codes.spice lists {listed}: run make trim-table")
 
 
 if __name__ == "__main__":

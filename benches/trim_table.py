@@ -1,5 +1,3 @@
-"""Writes benches/trim_codes.spice from the trim bench at each process corner."""
-
 import re
 import subprocess
 import sys
@@ -10,11 +8,14 @@ CORNERS = {"tt": "tt", "ss_cold": "ss", "ff_hot": "ff"}
 
 
 def found_code(corner):
-    done = subprocess.run(["signoff", "sim", "signoff/elvane.toml", "trim", "--corner", corner],
-                          cwd=ROOT, capture_output=True, text=True)
-    match = re.search(r"\btrim_code=(\d+)", done.stdout)
+    # read the procedure's own log, because the bench fails while the table is stale
+    out = ROOT / "build" / "signoff" / "trim_table"
+    subprocess.run(["signoff", "sim", "signoff/elvane.toml", "trim", "--corner", corner, "--out", str(out)],
+                   cwd=ROOT, capture_output=True, text=True)
+    logs = sorted((out / "spec" / "trim").glob(f"{corner}*/command.log"))
+    match = re.search(r"(?m)^trim_code = (\d+)$", logs[0].read_text()) if logs else None
     if not match:
-        sys.exit(f"the trim bench gave no code at {corner}:\n{done.stdout}{done.stderr}")
+        sys.exit(f"the trim procedure gave no code at {corner}; see {out}")
     return int(match[1])
 
 

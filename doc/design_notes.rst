@@ -48,6 +48,16 @@ Long start-up pull-down refused by the model
    nfet_01v8 at w = 0.42 um, l = 20 um fails the ss model check (negative
    pclm). The pull-down is three l = 15 um devices in series.
 
+Array
+-----
+
+Node X close to its limit once trimmed
+   With switches of w = 3 um, node X bottomed at 0.703 V in the settle bench at
+   ss_cold once the bench ran at that corner's production trim code (26, 13 %
+   more current than code 16), 3 mV above the 0.70 V that keeps one switch on.
+   The switches are now w = 5 um in two fingers that share the source on X,
+   which lowers their gate-source voltage and leaves X at 0.729 V.
+
 Simulation
 ----------
 
