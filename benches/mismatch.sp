@@ -5,6 +5,9 @@ elvane unit-current mismatch
 .include ../circuits/array.spice
 .param vdd=1.8 vcm=0.9 vref=0.4
 
+* newton must settle the currents far below the 0.3 % being measured
+.option reltol=1e-6
+
 vdd vdd 0 {vdd}
 vrefs vrefs 0 {vref}
 rref vrefs vref 1k
@@ -18,17 +21,26 @@ rtrim2 0 trim2 1k
 rtrim1 0 trim1 1k
 rtrim0 0 trim0 1k
 
-* element 0 alone to outp, the other seven to outn, clock low
+* one element at a time to outp, the other seven to outn, clock low
 vselh selh 0 {vdd}
 rclk 0 clk 100
-rd0 selh d0 100
-rd1 0 d1 100
-rd2 0 d2 100
-rd3 0 d3 100
-rd4 0 d4 100
-rd5 0 d5 100
-rd6 0 d6 100
-rd7 0 d7 100
+rup0 selh d0 1g
+rdn0 0 d0 100
+rup1 selh d1 1g
+rdn1 0 d1 100
+rup2 selh d2 1g
+rdn2 0 d2 100
+rup3 selh d3 1g
+rdn3 0 d3 100
+rup4 selh d4 1g
+rdn4 0 d4 100
+rup5 selh d5 1g
+rdn5 0 d5 100
+rup6 selh d6 1g
+rdn6 0 d6 100
+rup7 selh d7 1g
+rdn7 0 d7 100
+
 xarr vdd 0 vbn vbc clk d0 d1 d2 d3 d4 d5 d6 d7 outp outn array
 
 vcmp cmp 0 {vcm}
@@ -37,15 +49,16 @@ rlp cmp outp 100
 rln cmn outn 100
 
 .control
-op
-let unit = -i(vcmp)
-let others = -i(vcmn)/7
-print unit others
-if others > 37.5u
-  if others < 62.5u
-    let unit_error_pct = 100*sqrt(7/8)*(unit-others)/others
-    print unit_error_pct
+foreach index 0 1 2 3 4 5 6 7
+  foreach other 0 1 2 3 4 5 6 7
+    alter rup{$other} = 1g
+    alter rdn{$other} = 100
   end
+  alter rup{$index} = 100
+  alter rdn{$index} = 1g
+  op
+  let unit{$index} = -i(vcmp)
+  print unit{$index}
 end
 .endc
 .end

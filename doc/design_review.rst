@@ -1,10 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before design by readers who had no part in it. Each
-finding below was worked as a concrete failing case at the worst corner. The
-table keeps the case, its severity, the fix, and the test or run that covers it
-in this project. A row that names a part not built yet has its own entry in
+The plan was checked before design for faults that a concrete case at the
+worst corner can show. Each finding is kept below with its failing case, its
+severity, the fix, and the test or run that covers it in this project. A
+finding whose cover is a part not built yet has its own entry in
 ``signoff/pending``.
 
 Findings on the plan
@@ -86,8 +86,8 @@ Findings on the plan
      - tc2 and tnom = 30 C taken in (+2.9 % at -40 C, -5.8 % at 125 C).
      - ``fs_untrimmed`` at each corner.
 
-Cases from a second reading
----------------------------
+Cases from a second check
+-------------------------
 
 .. list-table::
    :header-rows: 1

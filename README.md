@@ -24,7 +24,33 @@ No layout is drawn yet, so there is no extracted figure, and the real-number
 model is not built, so there is no model figure. The run that made the
 figures is named under the table.
 
-RESULTS_TABLE
+| Figure | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| full-scale settling to 1 % from the falling clk edge (ns) | at most 3.0 (stretch 2.0) | 1.011 | 1.345 | 0.897 |
+| lowest node X during the settle steps (V) | at least 0.70 at ss_cold, by design | 0.826 | 0.729 | 0.836 |
+| full-scale error after trim, 27 C, 1.8 V (%) | within +/-2 | -0.24 | +0.39 | +0.20 |
+| production trim code | | 15 | 26 | 4 |
+| full-scale error at code 10000, 27 C, 1.8 V (%) | reported | +1.07 | -10.98 | +18.39 |
+| largest nominal trim step (% of nominal) | at most 1.3 | 1.299 | 1.299 | 1.299 |
+| unit-current mismatch sigma, 30 samples, Vth mismatch only (%) | at most 0.5 | 0.287 | | |
+| reference loop phase margin (deg) | at least 55 | 91.7 | 93.7 | 89.9 |
+| reference loop unity-gain frequency (MHz) | | 1.83 | 1.86 | 1.74 |
+| reference current Iref (uA) | | 49.97 | 45.35 | 55.04 |
+| power at 80 MHz, -6 dBFS modulator input (mW) | at most 2.5 | 0.721 | | |
+| nine levels and ramp, worst settled level error (% FS) | at most 0.1 | 0.0020 | 0.0004 | 0.0050 |
+| start-up after a 1 us supply ramp (us) | at most 10 | 1.10 | 1.00 | 1.04 |
+| start-up after a 100 us supply ramp (us) | at most 10 | 0 | 0 | 0 |
+| selection logic, failed cycles of 65536, and unknown bits after reset | 0 | 0, 0 | | |
+| in-band error on the model (dBFS) | at most -85 | not built | | |
+| model against transistors (% FS) | at most 0.25 | not built | | |
+| flow slack and routing of the shaper | no negative slack, no violation | not built | | |
+
+The figures come from the `signoff run signoff/elvane.toml` of `.ci/run` on
+2026-12-19 (signoff 1.6c, SIGNOFF OPEN), on the schematic of every block. A
+start-up of 0 means that full scale was within 1 % before the ramp ended. The
+mismatch figure holds the threshold mismatch of the PDK alone, because the
+PDK models no current-factor mismatch. The level error is read on nominal
+devices, so it holds no mismatch.
 
 ## Ports
 
