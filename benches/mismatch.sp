@@ -14,6 +14,7 @@ rref vrefs vref 1k
 
 xref vdd 0 vref vbp ng ng reference
 xmir vdd 0 vbp vbn vbc trim0 trim1 trim2 trim3 trim4 mirror
+* untrimmed, code 10000, as the row asks
 vtrimh trimh 0 {vdd}
 rtrim4 trimh trim4 1k
 rtrim3 0 trim3 1k

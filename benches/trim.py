@@ -3,12 +3,11 @@ import re
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-
-from elvane.spice import figures, run_ngspice
-from elvane.trim import trim_search
-
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from elvane.spice import figures, run_ngspice  # noqa: E402
+from elvane.trim import trim_search  # noqa: E402
 
 DECK = """elvane full scale at trim code {code}
 .include {header}
