@@ -2,6 +2,7 @@ elvane unit-current mismatch
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt_mm
 .include ../circuits/reference.spice
 .include ../circuits/mirror.spice
+.include ../circuits/drive.spice
 .include ../circuits/array.spice
 .param vdd=1.8 vcm=0.9 vref=0.4
 
@@ -14,6 +15,7 @@ rref vrefs vref 1k
 
 xref vdd 0 vref vbp ng ng reference
 xmir vdd 0 vbp vbn vbc trim0 trim1 trim2 trim3 trim4 mirror
+xdrv vdd 0 vbp vbn vbc vhi vhi drive
 * untrimmed, code 10000, as the row asks
 vtrimh trimh 0 {vdd}
 rtrim4 trimh trim4 1k
@@ -42,7 +44,7 @@ rdn6 0 d6 100
 rup7 selh d7 1g
 rdn7 0 d7 100
 
-xarr vdd 0 vbn vbc clk d0 d1 d2 d3 d4 d5 d6 d7 outp outn array
+xarr vdd 0 vhi vbn vbc clk d0 d1 d2 d3 d4 d5 d6 d7 outp outn array
 
 vcmp cmp 0 {vcm}
 vcmn cmn 0 {vcm}

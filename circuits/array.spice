@@ -3,24 +3,24 @@
 .include unit.spice
 .include latch.spice
 
-.subckt array vdd vss vbn vbc clk d0 d1 d2 d3 d4 d5 d6 d7 outp outn
+.subckt array vdd vss vhi vbn vbc clk d0 d1 d2 d3 d4 d5 d6 d7 outp outn
 
 * latches and units, element i steers to outp when d<i> is high
-xl0 vdd vss clk d0 gp0 gn0 latch
+xl0 vdd vss vhi clk d0 gp0 gn0 latch
 xu0 vss vbn vbc gp0 gn0 outp outn unit
-xl1 vdd vss clk d1 gp1 gn1 latch
+xl1 vdd vss vhi clk d1 gp1 gn1 latch
 xu1 vss vbn vbc gp1 gn1 outp outn unit
-xl2 vdd vss clk d2 gp2 gn2 latch
+xl2 vdd vss vhi clk d2 gp2 gn2 latch
 xu2 vss vbn vbc gp2 gn2 outp outn unit
-xl3 vdd vss clk d3 gp3 gn3 latch
+xl3 vdd vss vhi clk d3 gp3 gn3 latch
 xu3 vss vbn vbc gp3 gn3 outp outn unit
-xl4 vdd vss clk d4 gp4 gn4 latch
+xl4 vdd vss vhi clk d4 gp4 gn4 latch
 xu4 vss vbn vbc gp4 gn4 outp outn unit
-xl5 vdd vss clk d5 gp5 gn5 latch
+xl5 vdd vss vhi clk d5 gp5 gn5 latch
 xu5 vss vbn vbc gp5 gn5 outp outn unit
-xl6 vdd vss clk d6 gp6 gn6 latch
+xl6 vdd vss vhi clk d6 gp6 gn6 latch
 xu6 vss vbn vbc gp6 gn6 outp outn unit
-xl7 vdd vss clk d7 gp7 gn7 latch
+xl7 vdd vss vhi clk d7 gp7 gn7 latch
 xu7 vss vbn vbc gp7 gn7 outp outn unit
 
 * clock spine, equal branches to every latch

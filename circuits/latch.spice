@@ -1,6 +1,6 @@
 * elvane retiming latch and switch drivers
 
-.subckt latch vdd vss clk d gp gn
+.subckt latch vdd vss vhi clk d gp gn
 
 * local clock and data inverters
 xien en clk vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88 $ en is high while clk is low
@@ -21,9 +21,11 @@ xcbn qb q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 
 xcbp qb q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ the mirror image of xcqp
 
 * skewed drivers, so the gates cross high and one switch stays on
-xdpp gp qb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fast rise into the switch gate
+* The pull-ups run from vhi so that the on switch stays saturated. A gate at
+* vdd is above their source and turns them off, so no level shifter is needed.
+xdpp gp qb vhi vhi sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the width it had on vdd, since vsg is only vhi; n-well on vhi
 xdpn gp qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ slow fall, about 0.3 ns
-xdnp gn q vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ the mirror image of xdpp
+xdnp gn q vhi vhi sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the mirror image of xdpp
 xdnn gn q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ the mirror image of xdpn
 
 .ends latch

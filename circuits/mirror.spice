@@ -35,7 +35,7 @@ xms3 vbn tb3 l3 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.
 xms4 vbn tb4 l4 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10.4 uA, leg kept in saturation at ss_cold
 
 * wide-swing input branch, a replica of one unit
-xmci vbn vbc si vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the unit cascode
+xmci vbn vbc si vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=4.58 ps=10.74 $ as the unit cascode
 xmsi1 si vbn vss vss sky130_fd_pr__nfet_01v8 w=5.25 l=4.25 ad=1.52 as=1.52 pd=11.08 ps=11.08 $ as the unit source segments
 xmsi2 si vbn vss vss sky130_fd_pr__nfet_01v8 w=5.25 l=4.25 ad=1.52 as=1.52 pd=11.08 ps=11.08 $ as xmsi1
 xmsi3 si vbn vss vss sky130_fd_pr__nfet_01v8 w=5.25 l=4.25 ad=1.52 as=1.52 pd=11.08 ps=11.08 $ as xmsi1
@@ -43,11 +43,11 @@ xmsi4 si vbn vss vss sky130_fd_pr__nfet_01v8 w=5.25 l=4.25 ad=1.52 as=1.52 pd=11
 
 * cascode bias
 * a replica cascode at the same current density stands on rb, a resistor of
-* the same kind as r, so the source vds (about 0.49 v) follows vref and not
+* the same kind as r, so the source vds (about 0.42 v) follows vref and not
 * the resistor corner
 xmpc vbc vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=38.5 l=4 nf=77 ad=5.655 as=5.655 pd=61.62 ps=61.62 $ 77 fingers, half of iref
-xmcc vbc vbc sc vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half the cascode width at half its current
-xrb sc vss vss sky130_fd_pr__res_high_po w=0.69 l=46 $ about 20 kohm at 25 ua, the source vds of 0.49 v
+xmcc vbc vbc sc vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=2.29 ps=6.16 $ half the cascode width at half its current
+xrb sc vss vss sky130_fd_pr__res_high_po w=0.69 l=36 $ about 17 kohm at 25 ua; s near 0.42 v leaves mns 0.1 v over vdsat at ff_hot and opens the window for x
 
 * decoupling
 xcn vbn vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 1.25 pf holds vbn against the unit gate kick
