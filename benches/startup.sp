@@ -39,6 +39,7 @@ set wr_singlescale
 set wr_vecnames
 run
 let isum = -i(vcmp) - i(vcmn)
-wrdata startup.dat isum
+let vhi = v(xdut.vhi)
+wrdata startup.dat isum vhi
 .endc
 .end

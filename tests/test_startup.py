@@ -61,3 +61,35 @@ def test_garbled_trace_fails():
     current[100] = np.nan
     with pytest.raises(ValueError):
         startup_us(time, current, RAMP_END)
+
+
+def test_startup_post_reads_both_supplies(tmp_path):
+    from records import run_post, write_wrdata
+
+    time, current = record(tau=1e-6)
+    _, vhi = record(final=1.3, tau=0.25e-6, delay=0.5e-6)
+    write_wrdata(tmp_path / "startup.dat", {"time": time[::10], "isum": current[::10], "vhi": vhi[::10]})
+    result = run_post("elvane.startup_post", tmp_path, {"SIGNOFF_RAMP_US": "1"})
+    assert result.returncode == 0, result.stderr
+    lines = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
+    assert float(lines["startup_us"]) == pytest.approx(np.log(100), rel=5e-3)
+    assert float(lines["drive_startup_us"]) == pytest.approx(0.5 + 0.25 * np.log(100), rel=5e-3)
+
+
+def test_startup_post_dead_drive_prints_no_drive_figure(tmp_path):
+    from records import run_post, write_wrdata
+
+    time, current = record(tau=1e-6)
+    write_wrdata(tmp_path / "startup.dat", {"time": time[::10], "isum": current[::10], "vhi": 0 * time[::10]})
+    result = run_post("elvane.startup_post", tmp_path, {"SIGNOFF_RAMP_US": "1"})
+    assert result.returncode == 0, result.stderr
+    assert "drive_startup_us =" not in result.stdout
+    assert "startup_us =" in result.stdout
+
+
+def test_startup_post_without_vhi_fails(tmp_path):
+    from records import run_post, write_wrdata
+
+    time, current = record(tau=1e-6)
+    write_wrdata(tmp_path / "startup.dat", {"time": time[::10], "isum": current[::10]})
+    assert run_post("elvane.startup_post", tmp_path, {"SIGNOFF_RAMP_US": "1"}).returncode != 0

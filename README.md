@@ -7,14 +7,19 @@ the differential output is (2v - 8) x 50 uA for a level v from 0 to 8, with
 400 uA full scale and NRZ timing. A V-to-I reference sets 50 uA from a 0.4 V
 reference across a res_high_po resistor, a wide-swing mirror with a five-bit
 trim carries it to the units, and cross-coupled retiming latches switch every
-element on the falling clock edge. A first-order vector-quantizer mismatch
-shaper in SystemVerilog chooses the elements.
+element on the falling clock edge. The latch drivers swing the switch gates to
+vhi, a supply that a replica of the unit column holds so that the on switch
+stays saturated, and the output voltages then do not steer the current during
+a transition. A first-order vector-quantizer mismatch shaper in SystemVerilog
+chooses the elements.
 
 ```
 vref 0.4 V --> reference --vbp--> mirror --vbn, vbc--> array --> outp, outn
-                                    ^ trim[4:0]          ^ d[7:0], clock
-level[3:0] --> shaper --sel[7:0]--> kit buffers ---------+
-clk ---------> shaper, kit clock buffer -----------------+
+                 |                  ^ trim[4:0]   |      ^ ^ d[7:0], clock
+                 +-------vbp------> drive <-------+      | |
+                                      +------vhi---------+ |
+level[3:0] --> shaper --sel[7:0]--> kit buffers -----------+
+clk ---------> shaper, kit clock buffer -------------------+
 ```
 
 ## Results
