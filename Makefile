@@ -2,9 +2,9 @@ BENCHES := settle levels trim mismatch pm startup power
 VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup test typical signoff trim-table clean
+.PHONY: all setup test typical signoff trim-table clean layout layout-plot
 
-all: setup cosim
+all: setup cosim layout
 
 setup: $(VENV)/.done
 
@@ -34,3 +34,26 @@ clean:
 # production codes that the corner benches use; rerun after any change to the bias
 trim-table: all
 	python benches/trim_table.py
+
+# the drawn array from its Magic script; a script error leaves no GDS, so the target fails
+layout: build/layout/array.gds
+
+build/layout/array.gds: layout/array.tcl
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/array.tcl < /dev/null
+	test -s $@
+
+layout-plot: doc/array_layout.png
+
+doc/array_layout.png: build/layout/array.gds layout/plot.py
+	klayout -zz -r layout/plot.py -rd gds=build/layout/array.gds -rd png=$@
+
+# every bench at the crossings of the specification's ranges, full scale over
+# temperature, mismatch at the extreme corners and trim in mismatch; writes sweep/results.md
+.PHONY: sweep trim-spread
+
+sweep: all
+	python benches/sweep.py $(if $(CORES),--cores $(CORES))
+
+trim-spread: setup
+	python benches/sweep.py --part spread $(if $(CORES),--cores $(CORES))

@@ -23,16 +23,6 @@ xu6 vss vbn vbc gp6 gn6 outp outn unit
 xl7 vdd vss vhi clk d7 gp7 gn7 latch
 xu7 vss vbn vbc gp7 gn7 outp outn unit
 
-* clock spine, equal branches to every latch
-cck0 clk vss 4f $ spine branch, estimated
-cck1 clk vss 4f $ spine branch, estimated
-cck2 clk vss 4f $ spine branch, estimated
-cck3 clk vss 4f $ spine branch, estimated
-cck4 clk vss 4f $ spine branch, estimated
-cck5 clk vss 4f $ spine branch, estimated
-cck6 clk vss 4f $ spine branch, estimated
-cck7 clk vss 4f $ spine branch, estimated
-
 * dummy ring around the source matrix
 xdum0 vss vss vss vss sky130_fd_pr__nfet_01v8 w=5.25 l=4.25 ad=1.52 as=1.52 pd=11.08 ps=11.08 $ as a source segment
 xdum1 vss vss vss vss sky130_fd_pr__nfet_01v8 w=5.25 l=4.25 ad=1.52 as=1.52 pd=11.08 ps=11.08 $ as a source segment
@@ -62,9 +52,5 @@ xdum24 vss vss vss vss sky130_fd_pr__nfet_01v8 w=5.25 l=4.25 ad=1.52 as=1.52 pd=
 xdum25 vss vss vss vss sky130_fd_pr__nfet_01v8 w=5.25 l=4.25 ad=1.52 as=1.52 pd=11.08 ps=11.08 $ as a source segment
 xdum26 vss vss vss vss sky130_fd_pr__nfet_01v8 w=5.25 l=4.25 ad=1.52 as=1.52 pd=11.08 ps=11.08 $ as a source segment
 xdum27 vss vss vss vss sky130_fd_pr__nfet_01v8 w=5.25 l=4.25 ad=1.52 as=1.52 pd=11.08 ps=11.08 $ as a source segment
-
-* output wires
-cwp outp vss 30f $ output bus, estimated
-cwn outn vss 30f $ output bus, estimated
 
 .ends array
