@@ -38,10 +38,11 @@ cln outn 0 1p
 
 * saturation probes: copies of each unit's cascode and switches, held at the
 * unit's own node voltages by sensing sources, so that their vdsat can be read
-* in the transient without naming devices inside the dut
+* in the transient without naming devices inside the dut. The unit nodes carry
+* the extracted array's names (xu0_x for xu0/x), since sign-off simulates the layout.
 ecg0 cg0 0 xdut.vbc 0 1
-ecs0 cs0 0 xdut.xarr.xu0.s 0 1
-ecx0 cx0 0 xdut.xarr.xu0.x 0 1
+ecs0 cs0 0 xdut.xarr.xu0_s 0 1
+ecx0 cx0 0 xdut.xarr.xu0_x 0 1
 epg0 pg0 0 xdut.xarr.gp0 0 1
 eng0 ng0 0 xdut.xarr.gn0 0 1
 epd0 pd0 0 outp 0 1
@@ -50,8 +51,8 @@ xpc0 cx0 cg0 cs0 0 sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=4
 xpp0 pd0 pg0 cx0 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=4
 xpn0 nd0 ng0 cx0 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=4
 ecg1 cg1 0 xdut.vbc 0 1
-ecs1 cs1 0 xdut.xarr.xu1.s 0 1
-ecx1 cx1 0 xdut.xarr.xu1.x 0 1
+ecs1 cs1 0 xdut.xarr.xu1_s 0 1
+ecx1 cx1 0 xdut.xarr.xu1_x 0 1
 epg1 pg1 0 xdut.xarr.gp1 0 1
 eng1 ng1 0 xdut.xarr.gn1 0 1
 epd1 pd1 0 outp 0 1
@@ -60,8 +61,8 @@ xpc1 cx1 cg1 cs1 0 sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=4
 xpp1 pd1 pg1 cx1 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=4
 xpn1 nd1 ng1 cx1 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=4
 ecg2 cg2 0 xdut.vbc 0 1
-ecs2 cs2 0 xdut.xarr.xu2.s 0 1
-ecx2 cx2 0 xdut.xarr.xu2.x 0 1
+ecs2 cs2 0 xdut.xarr.xu2_s 0 1
+ecx2 cx2 0 xdut.xarr.xu2_x 0 1
 epg2 pg2 0 xdut.xarr.gp2 0 1
 eng2 ng2 0 xdut.xarr.gn2 0 1
 epd2 pd2 0 outp 0 1
@@ -70,8 +71,8 @@ xpc2 cx2 cg2 cs2 0 sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=4
 xpp2 pd2 pg2 cx2 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=4
 xpn2 nd2 ng2 cx2 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=4
 ecg3 cg3 0 xdut.vbc 0 1
-ecs3 cs3 0 xdut.xarr.xu3.s 0 1
-ecx3 cx3 0 xdut.xarr.xu3.x 0 1
+ecs3 cs3 0 xdut.xarr.xu3_s 0 1
+ecx3 cx3 0 xdut.xarr.xu3_x 0 1
 epg3 pg3 0 xdut.xarr.gp3 0 1
 eng3 ng3 0 xdut.xarr.gn3 0 1
 epd3 pd3 0 outp 0 1
@@ -80,8 +81,8 @@ xpc3 cx3 cg3 cs3 0 sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=4
 xpp3 pd3 pg3 cx3 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=4
 xpn3 nd3 ng3 cx3 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=4
 ecg4 cg4 0 xdut.vbc 0 1
-ecs4 cs4 0 xdut.xarr.xu4.s 0 1
-ecx4 cx4 0 xdut.xarr.xu4.x 0 1
+ecs4 cs4 0 xdut.xarr.xu4_s 0 1
+ecx4 cx4 0 xdut.xarr.xu4_x 0 1
 epg4 pg4 0 xdut.xarr.gp4 0 1
 eng4 ng4 0 xdut.xarr.gn4 0 1
 epd4 pd4 0 outp 0 1
@@ -90,8 +91,8 @@ xpc4 cx4 cg4 cs4 0 sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=4
 xpp4 pd4 pg4 cx4 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=4
 xpn4 nd4 ng4 cx4 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=4
 ecg5 cg5 0 xdut.vbc 0 1
-ecs5 cs5 0 xdut.xarr.xu5.s 0 1
-ecx5 cx5 0 xdut.xarr.xu5.x 0 1
+ecs5 cs5 0 xdut.xarr.xu5_s 0 1
+ecx5 cx5 0 xdut.xarr.xu5_x 0 1
 epg5 pg5 0 xdut.xarr.gp5 0 1
 eng5 ng5 0 xdut.xarr.gn5 0 1
 epd5 pd5 0 outp 0 1
@@ -100,8 +101,8 @@ xpc5 cx5 cg5 cs5 0 sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=4
 xpp5 pd5 pg5 cx5 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=4
 xpn5 nd5 ng5 cx5 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=4
 ecg6 cg6 0 xdut.vbc 0 1
-ecs6 cs6 0 xdut.xarr.xu6.s 0 1
-ecx6 cx6 0 xdut.xarr.xu6.x 0 1
+ecs6 cs6 0 xdut.xarr.xu6_s 0 1
+ecx6 cx6 0 xdut.xarr.xu6_x 0 1
 epg6 pg6 0 xdut.xarr.gp6 0 1
 eng6 ng6 0 xdut.xarr.gn6 0 1
 epd6 pd6 0 outp 0 1
@@ -110,8 +111,8 @@ xpc6 cx6 cg6 cs6 0 sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=4
 xpp6 pd6 pg6 cx6 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=4
 xpn6 nd6 ng6 cx6 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=4
 ecg7 cg7 0 xdut.vbc 0 1
-ecs7 cs7 0 xdut.xarr.xu7.s 0 1
-ecx7 cx7 0 xdut.xarr.xu7.x 0 1
+ecs7 cs7 0 xdut.xarr.xu7_s 0 1
+ecx7 cx7 0 xdut.xarr.xu7_x 0 1
 epg7 pg7 0 xdut.xarr.gp7 0 1
 eng7 ng7 0 xdut.xarr.gn7 0 1
 epd7 pd7 0 outp 0 1

@@ -23,9 +23,9 @@ xcbp qb q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 p
 * skewed drivers, so the gates cross high and one switch stays on
 * The pull-ups run from vhi so that the on switch stays saturated. A gate at
 * vdd is above their source and turns them off, so no level shifter is needed.
-xdpp gp qb vhi vhi sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the width it had on vdd, since vsg is only vhi; n-well on vhi
+xdpp gp qb vhi vhi sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 ad=0.41 as=0.41 pd=3.38 ps=3.38 $ narrow, so the gates cross below vhi and x does not rise in the overlap; n-well on vhi
 xdpn gp qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ slow fall, about 0.3 ns
-xdnp gn q vhi vhi sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the mirror image of xdpp
+xdnp gn q vhi vhi sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 ad=0.41 as=0.41 pd=3.38 ps=3.38 $ the mirror image of xdpp
 xdnn gn q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ the mirror image of xdpn
 
 .ends latch

@@ -17,9 +17,9 @@ set size(xcqn) {0.42 0.15 1}
 set size(xcqp) {0.42 0.3 1}
 set size(xcbn) {0.42 0.15 1}
 set size(xcbp) {0.42 0.3 1}
-set size(xdpp) {4 0.15 1}
+set size(xdpp) {1.4 0.15 1}
 set size(xdpn) {0.42 0.3 1}
-set size(xdnp) {4 0.15 1}
+set size(xdnp) {1.4 0.15 1}
 set size(xdnn) {0.42 0.3 1}
 
 # floor plan, um
