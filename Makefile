@@ -1,4 +1,4 @@
-BENCHES := settle levels trim mismatch pm startup power
+BENCHES := settle charge levels trim mismatch pm startup power
 VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
@@ -18,12 +18,17 @@ include tb/cosim.mk
 test: setup
 	python -m pytest -q tests
 
-# every bench at the typical corner, then one table of their rows
+# every bench at the typical corner side by side, then one table of their rows
 typical: all
-	for bench in $(BENCHES); do signoff sim signoff/elvane.toml $$bench --corner tt; done
-	@echo
-	@head -n 2 build/signoff/elvane.sim.settle/spec/table.md
-	@for bench in $(BENCHES); do tail -n +3 build/signoff/elvane.sim.$$bench/spec/table.md; done
+	@status=0; pids=""; \
+	for bench in $(BENCHES); do \
+	    signoff sim signoff/elvane.toml $$bench --corner tt > build/typical.$$bench.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for bench in $(BENCHES); do cat build/typical.$$bench.log; done; \
+	echo; head -n 2 build/signoff/elvane.sim.settle/spec/table.md; \
+	for bench in $(BENCHES); do tail -n +3 build/signoff/elvane.sim.$$bench/spec/table.md; done; \
+	exit $$status
 
 signoff: all
 	signoff run signoff/elvane.toml

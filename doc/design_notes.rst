@@ -1,8 +1,10 @@
 Design notes
 ============
 
-Each entry is a failure met while the first cut was designed, with its cause
-and the fix. Figures are from the schematic.
+Each entry is a failure met while the design was built, with its cause and the
+fix. Figures are from the schematic unless an entry says that they come from the
+extracted array. The figures of the switch drive come from ``signoff sim`` runs
+of the named bench at the named corner on 2026-12-20.
 
 Bias and trim
 -------------
@@ -57,6 +59,98 @@ Node X close to its limit once trimmed
    more current than code 16), 3 mV above the 0.70 V that keeps one switch on.
    The switches are now w = 5 um in two fingers that share the source on X,
    which lowers their gate-source voltage and leaves X at 0.729 V.
+
+Switch drive
+------------
+
+Transition charge followed the higher output
+   The first cut drove the switch gates to vdd, so X sat near 0.83 V and the
+   on switch had 30 mV to 70 mV of Vds. During the overlap of the high
+   crossing both switches conducted in triode, and the current went to the
+   output that was higher. The charge bench on that circuit gave b = 236 fC/V
+   at tt, 29 fC/V at ss_cold and 295 fC/V at ff_hot, against 10 fC/V. The
+   driver pull-ups now run from vhi, which the drive block sets so that the on
+   switch is saturated.
+
+No room for X with the first-cut stack
+   With s near 0.55 V (rb of l = 46 um), a 4/0.5 cascode and 5/0.15 switches,
+   the window s + vdsat(MNc) + 30 mV to 0.86 V - vdsat(switch) - 30 mV was
+   closed at ff_hot and at ss with 125 C, from single-column operating points.
+   rb is now l = 36 um (s near 0.42 V, 0.1 V over the vdsat of MNs at ff_hot),
+   the cascode 16/0.5 in four fingers and the switches 10/0.15 in four. The
+   window is then 0.57 V to 0.73 V at tt, 0.53 V to 0.76 V at ss_cold, 0.62 V
+   to 0.69 V at ff_hot and 0.59 V to 0.69 V at ss with 125 C, and X is held
+   near 0.65 V. The mismatch bench gives 0.179 % at tt after the change,
+   against 0.287 % before it. The cause of that fall was not looked into.
+
+Replica drain follower out of headroom at ss_cold
+   The replica's switch drain was first held by an lvt nfet follower whose gate
+   sat one diode above a resistor copy of the output level. At 1.62 V and
+   -40 C that gate had to sit at 1.47 V, the pfet feeding it left saturation,
+   and the copy came out at 0.70 V instead of 0.88 V. The drain now sits one
+   res_high_po drop (7.4 kohm at the unit current) below vhi, between 0.86 V
+   and 0.97 V over the corners. At 0.07 V/V to 0.11 V/V of drain-induced
+   barrier lowering that spread moves X by less than 10 mV, so the replica's
+   drain does not need to track vref.
+
+Drive loop offset from mirror ratios
+   The amplifier turns the replica error into the pass current through a
+   current mirror, so every ratio error of that path became an offset of X.
+   The first version held X 50 mV low at tt and 105 mV low at ss_cold. Three
+   causes were found. The pass device and its diode had different finger
+   widths, and the kit's stress model gives inner fingers of an lvt pfet less
+   current (eight 2.5 um fingers carry 5.9 times one finger, not 8). The tail
+   came from vbp, which moves with the resistor corner, while the replica
+   current is trimmed. The pass device left saturation at ss_cold with 0.2 V
+   across it. The pass device is now eight copies of its diode, the tail is
+   a cascoded quarter unit on vbn, the mirror devices are long and wide, and
+   X settles within 35 mV of its 0.65 V target at every corner (0.611 V at
+   ss_cold to 0.660 V at ff_hot).
+
+Level coefficient over 10 fC/V with saturated switches
+   With the pull-ups at 4 um, twice their first-cut width, the switch gates
+   crossed at vhi and both switches sat fully on together. X rose by 60 mV to
+   80 mV in the overlap, the on switch came within 10 mV to 25 mV of its
+   vdsat, and b was 12.2 fC/V at tt, 18.8 fC/V at ss_cold and 12.6 fC/V at
+   ff_hot. Longer switches (l = 0.25 um) halved the drain sensitivity but
+   gave 9.7 fC/V at tt and 12.0 fC/V at ss_cold, and stronger drivers made it
+   worse (18.6 fC/V and 23.7 fC/V at ss_cold with two and three times both
+   devices). Narrow pull-ups (w = 1.4 um) cross the gates below vhi and gave
+   7.1 fC/V at tt, 6.7 fC/V at ss_cold and 10.4 fC/V at ff_hot. At ff_hot the
+   rising gate kicks X up by 80 mV through the gate capacitance of the
+   switch that is turning on, before that switch conducts, and b stays near
+   10.4 fC/V with any pull-up width or switch length tried. That corner is
+   listed in ``signoff/pending``.
+
+Layout
+------
+
+Finger width read as total width
+   Magic's device generator takes w per finger, while the schematic gives the
+   total over nf. The first script drew the 10 um switches as 8 um (Tcl's
+   integer 10/4 = 2), which LVS reported. The script now divides in floating
+   point.
+
+Magic waited on its console after a script error
+   With -noconsole, a Tcl error left Magic reading standard input, and the
+   build hung. The make target feeds it /dev/null, and a script error leaves
+   no GDS, so the target fails.
+
+Wide met1 from facing gate stubs
+   Two facing gate bars with their stubs and the vbn rail made met1 wider than
+   3 um, which both DRC decks refused. Stubs are now at most 2 um wide.
+
+Probes into the extracted array
+   The extracted array is flat, and a unit's node xu0/x becomes xu0_x. The
+   settle bench reaches the unit nodes through the top level, where the names
+   are not rewritten, so its probes use the extracted names. Its dotted names
+   only served the schematic.
+
+Extracted latches slower than the schematic
+   About 8 fF of wiring on q and on qb slows the weak cross-coupled pull-ups.
+   Full-scale settling on the first drawn array was 1.38 ns at tt, 2.03 ns at
+   ss_cold and 1.12 ns at ff_hot, against 0.92 ns, 1.19 ns and 0.80 ns on the
+   schematic, and b and q_sum grew with it (see the README's results).
 
 Simulation
 ----------

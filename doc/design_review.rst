@@ -86,6 +86,66 @@ Findings on the plan
      - tc2 and tnom = 30 C taken in (+2.9 % at -40 C, -5.8 % at 125 C).
      - ``fs_untrimmed`` at each corner.
 
+Findings on the first cut and on the switch drive
+-------------------------------------------------
+
+The first cut was read as a design review once it met every transistor row,
+and the change that followed it was reviewed again before it was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 14 26 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - With the switch gates at vdd, X sits near 0.83 V and the on switch is
+       in deep triode, so the transition charge follows the sign of Vp - Vn
+       (+21.2 fC and -21.1 fC per toggle at tt against the two backgrounds).
+     - blocks in-band error
+     - the driver pull-ups run from vhi, which a replica of the unit column
+       sets so that the on switch is saturated.
+     - the ``charge_b`` row at every corner; the planted fault
+       ``one_latch_on_vdd``.
+   * - 12
+     - The window for X is closed at tt, ff_hot and ss with 125 C with the
+       first cut's stack and 50 mV margins.
+     - blocks in-band error
+     - s lowered to about 0.42 V, cascode 16/0.5, switches 10/0.15, margins
+       of about 30 mV, X held at 0.65 V.
+     - ``cascode_margin_v``, ``switch_margin_v``, ``x_min_v`` and
+       ``x_max_v`` of the settle bench at every corner, and ss at 125 C in
+       the sweep.
+   * - 13
+     - At ss_cold with 1.62 V, vhi must come within 25 mV to 42 mV of vdd,
+       out of reach of a follower.
+     - degrades margin
+     - a pfet pass device that may turn fully on. With the wider switches vhi
+       is 1.41 V at ss_cold, so the loop regulates at every corner and
+       dropout is not reached.
+     - ``drive_phase_margin`` and ``drive_startup`` rows at every corner;
+       the pm bench prints ``drive_headroom_v``.
+   * - 14
+     - A replica with its switch drain at vdd sets every X 42 mV to 115 mV
+       low through drain-induced barrier lowering.
+     - degrades margin
+     - the replica's drain sits one resistor drop below vhi, 0.86 V to
+       0.97 V, which moves X by less than 10 mV. A follower copy of the
+       output level was built first and had no headroom at ss_cold.
+     - ``replica_x_v`` and ``x_target_v`` of the pm bench.
+   * - 15
+     - With the reduced swing the pull-ups lose their speed advantage, so the
+       crossing was expected to lose its skew.
+     - degrades margin
+     - measured the other way: pull-ups widened twice made the gates cross
+       at vhi, both switches sat fully on in the overlap, and b rose to
+       12 fC/V to 19 fC/V. The pull-ups are 1.4 um wide, which crosses the
+       gates below vhi.
+     - ``charge_b`` and ``x_max_v`` at every corner.
+
 Cases from a second check
 -------------------------
 
@@ -97,16 +157,23 @@ Cases from a second check
      - Failing case
      - Fix
      - Covered by
-   * - 11
+   * - 16
      - Loop delay was stated from the level pin and level had no setup time,
        so a quantizer that samples on the rising edge adds a whole clock the
        loop filter does not expect.
      - the interface timing table of the README states the delay from the
        rising clk edge that samples level and the setup time level needs.
      - setup time and the flow's input delay come with the flow (pending).
-   * - 12
+   * - 17
      - Corner benches at the untrimmed code 10000 run ss_cold at 45 uA a unit,
        while the trimmed part carries 13 % more with the least headroom.
      - every bench but ``mismatch`` runs at its process corner's production
        code, found by the trim procedure at 27 C and 1.8 V.
      - ``x_min_v`` in the settle bench, and every row at ss_cold.
+   * - 18
+     - The three sign-off corners leave out crossings that the supply,
+       temperature and resistor ranges allow (slow and hot, fast at low
+       supply, resistors against transistors).
+     - ``make sweep`` runs the shortest bench of each block at seven
+       crossings, each at its own production trim code.
+     - the committed sweep table, failures included.
