@@ -24,38 +24,15 @@ clk ---------> shaper, kit clock buffer -------------------+
 
 ## Results
 
-Each figure is from the schematic with junction areas and estimated wire loads.
-No layout is drawn yet, so there is no extracted figure, and the real-number
-model is not built, so there is no model figure. The run that made the
-figures is named under the table.
+The table gives each figure with the view it was read on: the schematic
+(sch), the extracted array within the schematic of the other blocks (ext), or
+the model, which is not built yet. Every block but the array is simulated as
+its schematic with junction areas and the estimated wire loads of the top
+level. The runs that made the figures are named under the table.
 
-| Figure | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| full-scale settling to 1 % from the falling clk edge (ns) | at most 3.0 (stretch 2.0) | 1.011 | 1.345 | 0.897 |
-| lowest node X during the settle steps (V) | at least 0.70 at ss_cold, by design | 0.826 | 0.729 | 0.836 |
-| full-scale error after trim, 27 C, 1.8 V (%) | within +/-2 | -0.24 | +0.39 | +0.20 |
-| production trim code | | 15 | 26 | 4 |
-| full-scale error at code 10000, 27 C, 1.8 V (%) | reported | +1.07 | -10.98 | +18.39 |
-| largest nominal trim step (% of nominal) | at most 1.3 | 1.299 | 1.299 | 1.299 |
-| unit-current mismatch sigma, 30 samples, Vth mismatch only (%) | at most 0.5 | 0.287 | | |
-| reference loop phase margin (deg) | at least 55 | 91.7 | 93.7 | 89.9 |
-| reference loop unity-gain frequency (MHz) | | 1.83 | 1.86 | 1.74 |
-| reference current Iref (uA) | | 49.97 | 45.35 | 55.04 |
-| power at 80 MHz, -6 dBFS modulator input (mW) | at most 2.5 | 0.721 | | |
-| nine levels and ramp, worst settled level error (% FS) | at most 0.1 | 0.0020 | 0.0004 | 0.0050 |
-| start-up after a 1 us supply ramp (us) | at most 10 | 1.10 | 1.00 | 1.04 |
-| start-up after a 100 us supply ramp (us) | at most 10 | 0 | 0 | 0 |
-| selection logic, failed cycles of 65536, and unknown bits after reset | 0 | 0, 0 | | |
-| in-band error on the model (dBFS) | at most -85 | not built | | |
-| model against transistors (% FS) | at most 0.25 | not built | | |
-| flow slack and routing of the shaper | no negative slack, no violation | not built | | |
+RESULTS_TABLE
 
-The figures come from the `signoff run signoff/elvane.toml` of `.ci/run` on
-2026-12-19 (signoff 1.6c, SIGNOFF OPEN), on the schematic of every block. A
-start-up of 0 means that full scale was within 1 % before the ramp ended. The
-mismatch figure holds the threshold mismatch of the PDK alone, because the
-PDK models no current-factor mismatch. The level error is read on nominal
-devices, so it holds no mismatch.
+RESULTS_RUNS
 
 ## Ports
 
@@ -107,26 +84,38 @@ Two commands do all the set-up on a fresh machine and run the project:
 
 | Command | What it does |
 |---|---|
-| `make typical` | builds the co-simulation libraries and the Python environment, runs every bench of the whole DAC at the typical corner, and prints the table of its rows |
+| `make typical` | builds the co-simulation libraries, the Python environment and the array layout, runs every bench of the whole DAC at the typical corner side by side, and prints the table of its rows |
 | `make test` | builds the Python environment and runs the tests of the measurement code |
 
-`make signoff` runs the whole sign-off, and `make trim-table` writes the
-production trim codes again after a change to the bias.
+Other targets:
+
+| Command | What it does |
+|---|---|
+| `make signoff` | the whole sign-off of the DAC (`signoff run signoff/elvane.toml`) |
+| `make layout` | draws the array from `layout/array.tcl` into `build/layout/array.gds` |
+| `make layout-plot` | writes the picture of the layout, `doc/array_layout.png` |
+| `make trim-table` | finds the production trim codes again after a change to the bias |
+| `make sweep` | runs the shortest bench of each block at the crossings of the specification's ranges, full scale over temperature and mismatch at the extreme corners, and writes `sweep/results.md` |
+| `make trim-spread` | runs the trim procedure on 30 mismatch samples and adds the spread to `sweep/results.md` |
 
 The project needs these tools on the machine: `signoff` (the sign-off command),
-ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog, Yosys, GNU make,
-Python 3 with venv, and the sky130A PDK under `$PDK_ROOT`. `signoff run
-signoff/elvane.toml` is the sign-off of this project. Only a last line of
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the
-list in `signoff/pending`, and that list also holds every part not built yet.
+ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog, Yosys, Magic,
+Netgen, KLayout, GNU make, Python 3 with venv, and the sky130A PDK under
+`$PDK_ROOT`. `signoff run signoff/elvane.toml` is the sign-off of this project,
+and `signoff run signoff/array.toml` signs off the drawn array alone (DRC, LVS,
+extraction and its settling). Only a last line of SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that every failure is on the list in `signoff/pending`, and
+that list also holds every part not built yet.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | circuits/ | one SPICE subcircuit a block, with the reason for each size beside the device |
+| layout/ | the Magic script that draws the array, and the script of its picture |
 | rtl/, tb/ | the shaper, its testbench, the test modulator and the d_cosim wrappers |
-| benches/ | ngspice decks and the trim procedure |
+| benches/ | ngspice decks, the trim procedure and the sweep |
 | elvane/ | Python measurement code, with its tests in tests/ |
-| signoff/ | the configuration, the copied limits file and the pending list |
-| doc/ | design review and design notes |
+| signoff/ | the configurations, the copied limits file and the pending list |
+| sweep/ | the configuration of the crossings and the table of the last sweep |
+| doc/ | design review, design notes and the picture of the layout |
