@@ -25,11 +25,13 @@ set size(xdnn) {0.42 0.3 1}
 # floor plan, um
 set matrix_pitch_x 8.0
 set matrix_gap_y 2.6
-set slice_pitch 50.0
-set slot_first 1.8
-set slot_pitch 2.8
-set track_pitch 0.8
-set switch_offset 4.4
+set slot_first 1.05
+set slot_pitch 2.4
+set track_pitch 0.5
+set rail_pitch 0.6
+set fan_pitch 0.8
+set switch_offset 3.8
+set slice_pitch [expr {2 * ($slot_first + 7 * $slot_pitch) + 3.0}]
 
 set root [pwd]
 file mkdir build/layout
@@ -196,17 +198,33 @@ set latch_plan {
      1 7 xien nfet en clk vss vss
 }
 set rail_nets {vss vdd vhi}
-set sd_slot {qb 0 q 0 gp 1 gn 1 db 2 en 2 wb 3 wq 3 vss 4 vdd 5 vhi 6}
-set gate_slot {qb 0 q 1 en 2 db 3 d 4 clk 5}
-# cross connections between the two channels, at half slots
-set cross_plan {qb -1 2.5 q 1 2.5 db -1 5.5 en 1 5.5}
+
+# tracks above the row: own nets of each half, then the rails
+set sd_slot {qb 0 q 0 db 0 en 0 gp 1 gn 1 wb 1 wq 1}
+set rail_slot {vss 0 vdd 1 vhi 2}
+
+# tracks below the row. q and qb swap tracks at the slice centre, so that
+# they stay mirror images, and the clock rail between them keeps their
+# coupling low.
+#   net half slot
+set gate_plan {
+    q right 0  q left 2  qb left 0  qb right 2
+    clk left 1  clk right 1
+    en left 3  en right 3
+    d left 4  d right 4
+    db left 5  db right 5
+}
+
+# drain tracks to gate tracks at half slots
+#   net side slot
+set cross_plan {qb -1 1.5 q 1 1.5 db -1 5.5 en 1 5.5}
 
 set units {0 1 2 3 4 5 6 7}
 foreach u $units {
     set centre($u) [expr {($u - 3.5) * $slice_pitch}]
 }
-set row_left [expr {$centre(0) - $slice_pitch / 2.0 + 1.0}]
-set row_right [expr {$centre(7) + $slice_pitch / 2.0 - 1.0}]
+set row_left [expr {$centre(0) - $slice_pitch / 2.0 + 0.5}]
+set row_right [expr {$centre(7) + $slice_pitch / 2.0 - 0.5}]
 
 # latch row at y = 0
 set latch_top -1e9
@@ -225,10 +243,13 @@ foreach u $units {
 }
 
 foreach {net slot} $sd_slot {
-    set sd_y($net) [expr {$latch_top + 0.7 + $slot * $track_pitch}]
+    set sd_y($net) [expr {$latch_top + 0.6 + $slot * $track_pitch}]
 }
-foreach {net slot} $gate_slot {
-    set gate_y($net) [expr {$latch_bottom - 0.7 - $slot * $track_pitch}]
+foreach {net slot} $rail_slot {
+    set sd_y($net) [expr {$latch_top + 0.6 + $track_pitch + ($slot + 1) * $rail_pitch}]
+}
+foreach {net half slot} $gate_plan {
+    set gate_y($net,$half) [expr {$latch_bottom - 0.6 - $slot * $track_pitch}]
 }
 
 foreach u $units {
@@ -243,24 +264,46 @@ foreach u $units {
         drop $pin $sd_y($body)
         use_track sd,$u,$half,$body [lindex $pin 0]
         set pin [lindex [dict get $pins gates] 0]
-        drop $pin $gate_y($gate)
-        use_track gate,$u,$gate [lindex $pin 0]
+        drop $pin $gate_y($gate,$half)
+        use_track gate,$u,$half,$gate [lindex $pin 0]
     }
     foreach {net side slot} $cross_plan {
         set x [expr {$centre($u) + $side * ($slot_first + $slot * $slot_pitch)}]
         set half [expr {$side < 0 ? "left" : "right"}]
         via2 $x $sd_y($net)
-        via2 $x $gate_y($net)
-        vwire metal3 $x $gate_y($net) $sd_y($net) 0.3
+        via2 $x $gate_y($net,$half)
+        vwire metal3 $x $gate_y($net,$half) $sd_y($net) 0.3
         use_track sd,$u,$half,$net $x
-        use_track gate,$u,$net $x
+        use_track gate,$u,$half,$net $x
+    }
+
+    # twist: q jumps on metal3, qb under the clock rail on metal1
+    set x [expr {$centre($u) + 0.55}]
+    set ya $gate_y(q,right)
+    set yb $gate_y(q,left)
+    via2 $x $ya
+    via2 [expr {$x - 1.1}] $yb
+    hwire metal3 $ya [expr {$x - 1.1}] $x 0.38
+    vwire metal3 [expr {$x - 1.1}] $yb $ya 0.38
+    use_track gate,$u,right,q $x
+    use_track gate,$u,left,q [expr {$x - 1.1}]
+    via1 $centre($u) $gate_y(qb,right)
+    via1 $centre($u) $gate_y(qb,left)
+    vwire metal1 $centre($u) $gate_y(qb,right) $gate_y(qb,left) 0.23
+    use_track gate,$u,right,qb [expr {$centre($u) + 0.1}]
+    use_track gate,$u,left,qb [expr {$centre($u) - 0.1}]
+
+    # en and db run through
+    foreach net {en db} {
+        use_track gate,$u,left,$net $centre($u)
+        use_track gate,$u,right,$net $centre($u)
     }
 }
 
 # cascode and switch pair of each unit, above the latch
 lassign $size(cascode) cascode_w cascode_l cascode_nf
 lassign $size(switch) switch_w switch_l switch_nf
-set channel_top [tcl::mathfunc::max {*}[lmap {net slot} $sd_slot {set sd_y($net)}]]
+set channel_top [tcl::mathfunc::max {*}[lmap {net y} [array get sd_y] {set y}]]
 set front_y [expr {$channel_top + 2.2 + double($switch_w) / $switch_nf / 2.0}]
 set front_top -1e9
 foreach u $units {
@@ -286,10 +329,11 @@ foreach u $units {
     set ys [expr {$front_y + double($cascode_w) / $cascode_nf / 2.0 - 0.3}]
     foreach k {0 2 4} { via1 [lindex $strips $k 0] $ys }
     hwire metal2 $ys [lindex $strips 0 0] [lindex $strips 4 0] 0.32
-    set source_x($u) [expr {([lindex $strips 0 0] + [lindex $strips 1 0]) / 2.0}]
+    set source_dx [expr {$cx - ([lindex $strips 0 0] + [lindex $strips 1 0]) / 2.0}]
     set source_y($u) $ys
     net_label xu$u/s metal2 [lindex $strips 2 0] $ys
-    via2 $source_x($u) $ys
+    via2 [expr {$cx - $source_dx}] $ys
+    via2 [expr {$cx + $source_dx}] $ys
 
     # cascode gate: top contacts strapped, via stack above
     set top {}
@@ -348,25 +392,38 @@ foreach u $units {
     }
 }
 
-# output, cascode bias and source fan-out channels
-set bus_y(outn) [expr {$front_top + 1.0}]
-set bus_y(outp) [expr {$bus_y(outn) + 1.0}]
-set bus_y(vbc) [expr {$bus_y(outp) + 1.0}]
-hwire metal2 $bus_y(outn) $row_left $row_right 0.6
-hwire metal2 $bus_y(outp) $row_left $row_right 0.6
+# output, cascode bias and source fan-out channels. outp and outn lie
+# between two vss shields, and each output vertical runs up to the far bus,
+# so that both outputs see the same neighbours.
+set bus_y(shield_low) [expr {$front_top + 1.0}]
+set bus_y(outp) [expr {$bus_y(shield_low) + 1.0}]
+set bus_y(outn) [expr {$bus_y(outp) + 1.0}]
+set bus_y(shield_high) [expr {$bus_y(outn) + 1.0}]
+set bus_y(vbc) [expr {$bus_y(shield_high) + 1.0}]
+foreach net {shield_low outp outn shield_high} {
+    hwire metal2 $bus_y($net) $row_left $row_right 0.6
+}
 hwire metal2 $bus_y(vbc) $row_left $row_right 0.4
 foreach u $units {
     foreach net {outp outn} {
-        vwire metal3 $out_x($u,$net) $out_y($u,$net) $bus_y($net) 0.3
+        vwire metal3 $out_x($u,$net) $out_y($u,$net) $bus_y(outn) 0.3
         via2 $out_x($u,$net) $bus_y($net)
     }
     vwire metal3 $centre($u) $bias_y($u) $bus_y(vbc) 0.3
     via2 $centre($u) $bus_y(vbc)
 }
+
+# source fan-out: two mirrored verticals a unit and tracks of one length,
+# so that every unit's s carries about the same wiring
+set fan_length 0
 foreach u $units {
-    set fan_y($u) [expr {$bus_y(vbc) + 1.0 + $u * $track_pitch}]
-    vwire metal3 $source_x($u) $source_y($u) $fan_y($u) 0.3
-    via2 $source_x($u) $fan_y($u)
+    set fan_y($u) [expr {$bus_y(vbc) + 1.0 + $u * $fan_pitch}]
+    set spine_x($u) [expr {($u - 3.5) * 1.0}]
+    set fan_length [expr {max($fan_length, abs($centre($u) - $spine_x($u)) + $source_dx)}]
+    foreach x [list [expr {$centre($u) - $source_dx}] [expr {$centre($u) + $source_dx}]] {
+        vwire metal3 $x $source_y($u) $fan_y($u) 0.3
+        via2 $x $fan_y($u)
+    }
 }
 
 # source matrix: 6 rows of 10 sites, the inner 4 x 8 hold the segments and
@@ -377,8 +434,8 @@ set unit_of {0 5 2 7 4 1 6 3}
 set matrix_bottom [expr {$fan_y(7) + 1.5}]
 set matrix_left [expr {-5 * $matrix_pitch_x}]
 set matrix_right [expr {5 * $matrix_pitch_x}]
-set vss_x [expr {-$slice_pitch}]
-set vbn_x $slice_pitch
+set vss_x [expr {-2 * $slice_pitch}]
+set vbn_x [expr {2 * $slice_pitch}]
 
 # a probe device, removed again, gives the row pitch
 set pins [device nfet probe $segment_w $segment_l $segment_nf 0 [expr {$matrix_bottom - 50}] 0 guard 0 topc 1 botc 0]
@@ -472,7 +529,14 @@ foreach u $units {
     }
     vwire metal3 $x $fan_y($u) $top 0.3
     via2 $x $fan_y($u)
-    hwire metal2 $fan_y($u) [expr {min($x, $source_x($u))}] [expr {max($x, $source_x($u))}] 0.3
+    if {$centre($u) > $x} {
+        set x1 $x
+        set x2 [expr {$x + $fan_length}]
+    } else {
+        set x1 [expr {$x - $fan_length}]
+        set x2 $x
+    }
+    hwire metal2 $fan_y($u) $x1 $x2 0.3
 }
 
 # matrix vss down to the latch rail
@@ -480,13 +544,20 @@ set x [expr {$vss_x + 0.2}]
 via2 $x [expr {[rail_y 0] - 0.8}]
 vwire metal3 $x $sd_y(vss) [expr {[rail_y 0] - 0.8}] 0.3
 via2 $x $sd_y(vss)
+via2 $x $bus_y(shield_low)
+via2 $x $bus_y(shield_high)
 use_track rail,vss $x
+
+# one n-well for both driver pull-ups, which sit too close for two
+foreach u $units {
+    rect nwell [expr {$centre($u) - $slot_first}] -1.62 [expr {$centre($u) + $slot_first}] 1.62
+}
 
 # latch tracks
 foreach key [lsort [array names track_x]] {
     set parts [split $key ,]
     set net [lindex $parts end]
-    if {[lindex $parts 0] eq "gate"} { set y $gate_y($net) } else { set y $sd_y($net) }
+    if {[lindex $parts 0] eq "gate"} { set y $gate_y($net,[lindex $parts 2]) } else { set y $sd_y($net) }
     if {[lsearch $rail_nets $net] >= 0 || $net eq "clk"} {
         continue
     }
@@ -495,7 +566,7 @@ foreach key [lsort [array names track_x]] {
 foreach net $rail_nets {
     hwire metal2 $sd_y($net) $row_left $row_right 0.4
 }
-hwire metal2 $gate_y(clk) $row_left $row_right 0.3
+hwire metal2 $gate_y(clk,left) $row_left $row_right 0.3
 
 # ports, in the order of the schematic
 set index 0
@@ -504,9 +575,9 @@ port_label vss metal2 [expr {$row_left + 1.0}] $sd_y(vss) [incr index]
 port_label vhi metal2 [expr {$row_left + 1.0}] $sd_y(vhi) [incr index]
 port_label vbn metal2 [expr {$vbn_x - 0.2}] [rail_y 3] [incr index]
 port_label vbc metal2 [expr {$row_left + 1.0}] $bus_y(vbc) [incr index]
-port_label clk metal2 0 $gate_y(clk) [incr index]
+port_label clk metal2 0 $gate_y(clk,left) [incr index]
 foreach u $units {
-    port_label d$u metal2 [lindex $track_x(gate,$u,d) 0] $gate_y(d) [incr index]
+    port_label d$u metal2 [lindex $track_x(gate,$u,left,d) 0] $gate_y(d,left) [incr index]
 }
 port_label outp metal2 0 $bus_y(outp) [incr index]
 port_label outn metal2 0 $bus_y(outn) [incr index]
