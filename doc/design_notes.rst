@@ -80,8 +80,9 @@ No room for X with the first-cut stack
    the cascode 16/0.5 in four fingers and the switches 10/0.15 in four. The
    window is then 0.57 V to 0.73 V at tt, 0.53 V to 0.76 V at ss_cold, 0.62 V
    to 0.69 V at ff_hot and 0.59 V to 0.69 V at ss with 125 C, and X is held
-   near 0.65 V. The mismatch bench gives 0.179 % at tt after the change,
-   against 0.287 % before it. The cause of that fall was not looked into.
+   near 0.65 V. unit_mismatch stays met: 0.179 % at tt on the schematic
+   after the change, and 0.277 % on the extracted array, against 0.287 % on
+   the first cut.
 
 Replica drain follower out of headroom at ss_cold
    The replica's switch drain was first held by an lvt nfet follower whose gate
@@ -112,15 +113,63 @@ Level coefficient over 10 fC/V with saturated switches
    crossed at vhi and both switches sat fully on together. X rose by 60 mV to
    80 mV in the overlap, the on switch came within 10 mV to 25 mV of its
    vdsat, and b was 12.2 fC/V at tt, 18.8 fC/V at ss_cold and 12.6 fC/V at
-   ff_hot. Longer switches (l = 0.25 um) halved the drain sensitivity but
-   gave 9.7 fC/V at tt and 12.0 fC/V at ss_cold, and stronger drivers made it
-   worse (18.6 fC/V and 23.7 fC/V at ss_cold with two and three times both
-   devices). Narrow pull-ups (w = 1.4 um) cross the gates below vhi and gave
-   7.1 fC/V at tt, 6.7 fC/V at ss_cold and 10.4 fC/V at ff_hot. At ff_hot the
-   rising gate kicks X up by 80 mV through the gate capacitance of the
-   switch that is turning on, before that switch conducts, and b stays near
-   10.4 fC/V with any pull-up width or switch length tried. That corner is
-   listed in ``signoff/pending``.
+   ff_hot on the schematic. The attempts that followed, each a charge run on
+   the schematic, are listed below (b in fC/V).
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 50 12 12 12
+
+      * - Change
+        - tt
+        - ss_cold
+        - ff_hot
+      * - switches 10/0.25, half the drain sensitivity
+        - 9.7
+        - 12.0
+        -
+      * - switches 15/0.3
+        - 10.5
+        - 11.2
+        -
+      * - switches 10/0.25, both driver devices twice and three times
+        -
+        - 18.6, 23.7
+        -
+      * - pull-downs twice as wide
+        -
+        - 19.2
+        -
+      * - pull-ups 2 um
+        - 7.7
+        - 9.6
+        - 10.4
+      * - pull-ups 2 um, switches 10/0.25
+        - 7.4
+        - 7.2
+        - 11.1
+      * - pull-ups 1.4 um (kept)
+        - 7.1
+        - 6.7
+        - 10.4
+
+   Narrow pull-ups cross the gates below vhi, and b follows the pull-up
+   strength more than anything else tried. A diode in each pull-down, which
+   raised the low level of the gates, slowed ss_cold settling to 3.2 ns and
+   was dropped. At ff_hot the rising gate kicks X up by 80 mV through the gate
+   capacitance of the switch that is turning on, before that switch conducts,
+   and b stays near 10.4 fC/V with every pull-up width and switch length
+   tried. On the extracted array b is 14.2 fC/V at tt, 20.2 fC/V at ss_cold
+   and 15.4 fC/V at ff_hot. Removing groups of wiring capacitors from a copy
+   of the extraction showed no single cause: the latch nets take b from 15.0
+   to 11.8 fC/V at tt, the X wiring to 13.3 and the outputs to 13.8. On the
+   extracted array, pull-ups of 0.84 um gave 12.3 fC/V at ss_cold and
+   14.9 fC/V at ff_hot, but X then fell to 0.534 V in the edges at ff_hot and
+   the cascode left saturation by 50 mV. Pull-ups of 1.4/0.3 gave 10.4 fC/V
+   at ss_cold and 18.3 fC/V at ff_hot. The window for X is too narrow at
+   ff_hot for the excursions of the edges in both directions, so a weaker
+   pull-up trades the switch's margin for the cascode's. The 1.4 um pull-ups
+   are kept, and the row stays in ``signoff/pending`` with these figures.
 
 Layout
 ------
@@ -147,10 +196,23 @@ Probes into the extracted array
    only served the schematic.
 
 Extracted latches slower than the schematic
-   About 8 fF of wiring on q and on qb slows the weak cross-coupled pull-ups.
-   Full-scale settling on the first drawn array was 1.38 ns at tt, 2.03 ns at
-   ss_cold and 1.12 ns at ff_hot, against 0.92 ns, 1.19 ns and 0.80 ns on the
-   schematic, and b and q_sum grew with it (see the README's results).
+   About 7.4 fF of wiring on q and on qb slows the weak cross-coupled
+   pull-ups. Full-scale settling on the drawn array is 1.37 ns at tt, 2.00 ns
+   at ss_cold and 1.11 ns at ff_hot, against 0.92 ns, 1.19 ns and 0.80 ns on
+   the schematic. Removing only the q and qb wiring from a copy of the
+   extraction took tt from 1.42 ns to 1.09 ns. Each latch device is drawn
+   with its own guard ring, which sets that wiring. A compact latch with
+   shared diffusion is not drawn yet, and ss_cold misses the 2.0 ns stretch.
+
+Transition charge from an unbalanced latch layout
+   The first drawn array gave q_sum = 0.76 fC at tt (0.71 fC at ss_cold,
+   0.81 fC at ff_hot), against 0.08 fC on the schematic. Removing the latch
+   wiring from a copy of the extraction took it to 0.05 fC, so the cause was q
+   and qb loaded unequally, with en coupling more to one of them, and the
+   outputs had 26 fF of coupling to the vbc bus on outp alone. Each slice is
+   now drawn as two mirrored halves, q and qb swap tracks at the slice centre,
+   and the outputs lie between equal vss shields. q_sum is now below 0.01 fC
+   at every corner.
 
 Simulation
 ----------

@@ -23,28 +23,21 @@ Each crossing runs at the code that the trim procedure finds there at 27 C and 1
 | crossing_fs_trimmed | at least -2, at most 2 | 0.3483 | 0.1759 | 0.1759 | 0.2059 | 0.2171 | -0.7158 | 0.4892 |
 | crossing_fs_untrimmed | no limit | -11.01 | 18.36 | 18.36 | 18.44 | -11.05 | 0.751 | 2.114 |
 | crossing_trim_code | no limit | 26 | 4 | 4 | 4 | 26 | 15 | 15 |
-| phase_margin | at least 55 | 89.92 | 89.57 | 92.65 | failed | 91.09 | 91.89 | 91.54 |
-| drive_phase_margin | at least 55 | 87.06 | 74.13 | 65.89 | failed | 76.96 | 72.71 | 69.91 |
-| pm_trim_code | no limit | 26 | 4 | 4 | failed | 26 | 15 | 15 |
-| startup | at most 10 | 2.195 | 1.519 | 0.4207 | failed | 1.574 | 1.08 | 1.258 |
-| drive_startup | at most 10 | 2.087 | 1.48 | 0.3524 | failed | 1.518 | 1.027 | 1.181 |
-| startup_trim_code | no limit | 26 | 4 | 4 | failed | 26 | 15 | 15 |
-| settle | at most 3 | 1.924 | 1.404 | 1.205 | 2.097 | 1.155 | 1.44 | 1.421 |
-| settle_stretch | at most 2 | 1.924 | 1.404 | 1.205 | 2.097 (missed) | 1.155 | 1.44 | 1.421 |
+| phase_margin | at least 55 | 90.78 | 89.89 | 92.51 | 92.21 | 91.09 | 91.89 | 91.54 |
+| drive_phase_margin | at least 55 | 87.08 | 74.13 | 65.89 | 85.17 | 76.96 | 72.71 | 69.91 |
+| pm_trim_code | no limit | 26 | 4 | 4 | 4 | 26 | 15 | 15 |
+| startup | at most 10 | 2.023 | 1.519 | 0.4233 | 0.8393 | 1.574 | 1.08 | 1.258 |
+| drive_startup | at most 10 | 1.917 | 1.48 | 0.3537 | 0.7583 | 1.518 | 1.027 | 1.181 |
+| startup_trim_code | no limit | 26 | 4 | 4 | 4 | 26 | 15 | 15 |
+| settle | at most 3 | 1.85 | 1.357 | 1.163 | 2.001 | 1.121 | 1.377 | 1.37 |
+| settle_stretch | at most 2 | 1.85 | 1.357 | 1.163 | 2.001 (missed) | 1.121 | 1.377 | 1.37 |
 | settle_trim_code | no limit | 26 | 4 | 4 | 4 | 26 | 15 | 15 |
-| function_typical | at most 0.1 | 0.01822 | 0.02229 | failed | failed | 0.01469 | 0.01695 | 0.02177 |
-| function | at most 0.1 | 0.01822 | 0.02229 | failed | failed | 0.01469 | 0.01695 | 0.02177 |
-| levels_trim_code | no limit | 26 | 4 | failed | failed | 26 | 15 | 15 |
-| charge_b | at least -10, at most 10 | 20.15 (missed) | 20.5 (missed) | 12.9 (missed) | 25.33 (missed) | 11.92 (missed) | 12.2 (missed) | 17.37 (missed) |
-| charge_q_sum | no limit | -0.8161 | -0.6008 | -0.6119 | -0.2726 | -0.01926 | -0.1588 | -0.05651 |
+| function_typical | at most 0.1 | 0.01908 | 0.02385 | 0.0179 | 0.02013 | 0.01434 | 0.01658 | 0.02134 |
+| function | at most 0.1 | 0.01908 | 0.02385 | 0.0179 | 0.02013 | 0.01434 | 0.01658 | 0.02134 |
+| levels_trim_code | no limit | 26 | 4 | 4 | 4 | 26 | 15 | 15 |
+| charge_b | at least -10, at most 10 | 19.57 (missed) | 20.04 (missed) | 12.7 (missed) | 23.3 (missed) | 11.65 (missed) | 11.68 (missed) | 16.44 (missed) |
+| charge_q_sum | no limit | -0.02727 | -0.01057 | -0.003017 | -0.0004095 | -0.002845 | -0.005464 | -0.005295 |
 | charge_trim_code | no limit | 26 | 4 | 4 | 4 | 26 | 15 | 15 |
-
-Runs that printed no figure:
-
-- levels.ff_cold: levels ff_cold trim_code=4.0: layout of array: there is no file build/layout/array.gds
-- pm.ss_cold_rc_low: pm ss_cold_rc_low trim_code=4.0: layout of array: there is no file build/layout/array.gds
-- startup.ss_cold_rc_low: startup ss_cold_rc_low ramp_us=1.0 trim_code=4.0: layout of array: there is no file build/layout/array.gds
-- levels.ss_cold_rc_low: levels ss_cold_rc_low trim_code=4.0: layout of array: there is no file build/layout/array.gds
 
 ## Full scale over temperature
 
@@ -62,8 +55,8 @@ The mismatch bench at code 10000, 30 fixed-seed samples, Vth mismatch only becau
 
 | Corner | Unit-current sigma (%) | Verdict (limit at most 0.5) |
 |---|---|---|
-| ss_cold | 0.3707 | met on the schematic |
-| ff_hot | 0.198 | met on the schematic |
+| ss_cold | 0.3539 | met on the schematic |
+| ff_hot | 0.2033 | met on the schematic |
 
 ## Trim in mismatch
 
@@ -71,68 +64,68 @@ Every one of 30 fixed-seed mismatch samples at tt measures full scale at all 32 
 
 | Figure | Mean | Sigma | Least | Greatest |
 |---|---|---|---|---|
-| full-scale error after trim (%) | -0.020 | 0.358 | -0.654 | +0.581 |
-| largest step between neighbouring codes (%) | +1.474 | 0.104 | +1.314 | +1.663 |
+| full-scale error after trim (%) | +0.111 | 0.351 | -0.659 | +0.672 |
+| largest step between neighbouring codes (%) | +1.474 | 0.104 | +1.313 | +1.662 |
 
-30 of 30 samples have a step above the 1.3 % of the specification, the worst by 0.363 points.
+30 of 30 samples have a step above the 1.3 % of the specification, the worst by 0.362 points.
 On nominal devices the largest step is 1.306 %.
 
 ## Runs
 
-Run on 2026-12-20 at commit b762442 with uncommitted changes, with signoff 1.6c. Every figure is from the schematic netlist, as signoff's values.csv gives it. The runs took 31.5 minutes on 4 cores.
+Run on 2026-12-20 at commit 995ccf8 with uncommitted changes, with signoff 1.6c. The netlist column of values.csv reads schematic, and signoff printed: Schematic of reference, mirror, drive / Schematic of reference, mirror, drive, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4. The runs took 38.7 minutes on 4 cores.
 
 Every run with its command, from the project's root. Exit 1 means that a row was missed. The last column holds every figure that the run printed, as signoff listed it.
 
 | Command | Outcome | Time (s) | Printed figures |
 |---|---|---|---|
-| `signoff sim sweep/crossings.toml crossing_trim --corner ss_hot -j 1 --out build/sweep/trim.ss_hot` | exit 0 | 18 | temp=27 vdd=1.8: trim_code=26, fs_trimmed_error_pct=0.3483, fs_untrimmed_error_pct=-11.008 |
-| `signoff sim sweep/crossings.toml crossing_trim --corner ff_hot_1v62 -j 1 --out build/sweep/trim.ff_hot_1v62` | exit 0 | 17 | temp=27 vdd=1.8: trim_code=4, fs_trimmed_error_pct=0.1759, fs_untrimmed_error_pct=18.357 |
-| `signoff sim sweep/crossings.toml crossing_trim --corner ff_cold -j 1 --out build/sweep/trim.ff_cold` | exit 0 | 16 | temp=27 vdd=1.8: trim_code=4, fs_trimmed_error_pct=0.1759, fs_untrimmed_error_pct=18.357 |
-| `signoff sim sweep/crossings.toml crossing_trim --corner ss_cold_rc_low -j 1 --out build/sweep/trim.ss_cold_rc_low` | exit 0 | 18 | temp=27 vdd=1.8: trim_code=4, fs_trimmed_error_pct=0.2059, fs_untrimmed_error_pct=18.438 |
-| `signoff sim sweep/crossings.toml crossing_trim --corner ff_hot_rc_high -j 1 --out build/sweep/trim.ff_hot_rc_high` | exit 0 | 17 | temp=27 vdd=1.8: trim_code=26, fs_trimmed_error_pct=0.2171, fs_untrimmed_error_pct=-11.054 |
-| `signoff sim sweep/crossings.toml crossing_trim --corner sf -j 1 --out build/sweep/trim.sf` | exit 0 | 18 | temp=27 vdd=1.8: trim_code=15, fs_trimmed_error_pct=-0.7158, fs_untrimmed_error_pct=0.751 |
-| `signoff sim sweep/crossings.toml crossing_trim --corner fs -j 1 --out build/sweep/trim.fs` | exit 0 | 17 | temp=27 vdd=1.8: trim_code=15, fs_trimmed_error_pct=0.4892, fs_untrimmed_error_pct=2.1139 |
-| `signoff sim sweep/crossings.toml crossing_trim --corner tt -j 1 --out build/sweep/trim.tt` | exit 0 | 18 | temp=27 vdd=1.8: trim_code=15, fs_trimmed_error_pct=-0.2726, fs_untrimmed_error_pct=1.0382 |
-| `signoff sim sweep/crossings.toml crossing_trim --corner ss_cold -j 1 --out build/sweep/trim.ss_cold` | exit 0 | 17 | temp=27 vdd=1.8: trim_code=26, fs_trimmed_error_pct=0.3483, fs_untrimmed_error_pct=-11.008 |
-| `signoff sim sweep/crossings.toml crossing_trim --corner ff_hot -j 1 --out build/sweep/trim.ff_hot` | exit 0 | 17 | temp=27 vdd=1.8: trim_code=4, fs_trimmed_error_pct=0.1759, fs_untrimmed_error_pct=18.357 |
-| `signoff sim sweep/crossings.toml pm --corner ss_hot -j 1 --at trim_code=26 --out build/sweep/pm.ss_hot` | exit 0 | 27 | trim_code=26.0: trim_code=26, vbp_v=0.92034, vbn_v=0.82841, vbc_v=1.0726, ng_v=1.1615, mn0_drain_v=0.92034, fb_v=0.40008, iref_ua=41.572, vhi_v=1.3494, drive_headroom_v=0.2706, replica_x_v=0.63315, x_target_v=0.64922, dc_loop_gain_db=65.449, dc_loop_phase_deg=-0.097285, crossings=1, ugf=1.0998e+06, phase_at_ugf=-90.081, ugf_mhz=1.0998, phase_margin_deg=89.919, drive_dc_loop_gain_db=11.651, dcrossings=1, drive_ugf=2.1272e+06, drive_phase_at_ugf=-92.936, drive_ugf_mhz=2.1272, drive_phase_margin_deg=87.064 |
-| `signoff sim sweep/crossings.toml startup --corner ss_hot -j 1 --at ramp_us=1 --at trim_code=26 --out build/sweep/startup.ss_hot` | exit 0 | 23 | ramp_us=1.0 trim_code=26.0: trim_code=26, startup_us=2.1945, drive_startup_us=2.0875 |
-| `signoff sim sweep/crossings.toml settle --corner ss_hot -j 1 --at trim_code=26 --out build/sweep/settle.ss_hot` | exit 0 | 60 | trim_code=26.0: trim_code=26, settle_ns=1.9236, x_min_v=0.5943, x_max_v=0.6656, cascode_margin_v=0.0363, switch_margin_v=0.092, vhi_min_v=1.3297 |
-| `signoff sim sweep/crossings.toml levels --corner ss_hot -j 1 --at trim_code=26 --out build/sweep/levels.ss_hot` | exit 0 | 683 | trim_code=26.0: trim_code=26, inl_pct=0.018217 |
-| `signoff sim sweep/crossings.toml charge --corner ss_hot -j 1 --at trim_code=26 --out build/sweep/charge.ss_hot` | exit 1 | 209 | trim_code=26.0: trim_code=26, level2_swaps=4, level2_current_ua=-189.35, level2_vp_vn_v=0.018935, level2_q_fc=-0.05492, level4_swaps=2, level4_current_ua=0, level4_vp_vn_v=-0, level4_q_fc=-0.81249, level6_swaps=4, level6_current_ua=189.36, level6_vp_vn_v=-0.018936, level6_q_fc=-1.5808, q_sum_fc=-0.81606, b_fc_per_v=20.146 |
-| `signoff sim sweep/crossings.toml pm --corner ff_hot_1v62 -j 1 --at trim_code=4 --out build/sweep/pm.ff_hot_1v62` | exit 0 | 27 | trim_code=4.0: trim_code=4, vbp_v=1.0275, vbn_v=0.79967, vbc_v=1.0583, ng_v=1.1528, mn0_drain_v=1.0275, fb_v=0.39988, iref_ua=55.047, vhi_v=1.2516, drive_headroom_v=0.36842, replica_x_v=0.65025, x_target_v=0.65032, dc_loop_gain_db=57.942, dc_loop_phase_deg=-0.027622, crossings=1, ugf=1.6321e+06, phase_at_ugf=-90.43, ugf_mhz=1.6321, phase_margin_deg=89.57, drive_dc_loop_gain_db=14.125, dcrossings=1, drive_ugf=2.9272e+06, drive_phase_at_ugf=-105.87, drive_ugf_mhz=2.9272, drive_phase_margin_deg=74.127 |
-| `signoff sim sweep/crossings.toml startup --corner ff_hot_1v62 -j 1 --at ramp_us=1 --at trim_code=4 --out build/sweep/startup.ff_hot_1v62` | exit 0 | 28 | ramp_us=1.0 trim_code=4.0: trim_code=4, startup_us=1.5193, drive_startup_us=1.4804 |
-| `signoff sim sweep/crossings.toml settle --corner ff_hot_1v62 -j 1 --at trim_code=4 --out build/sweep/settle.ff_hot_1v62` | exit 0 | 66 | trim_code=4.0: trim_code=4, settle_ns=1.4044, x_min_v=0.6097, x_max_v=0.6806, cascode_margin_v=0.0239, switch_margin_v=0.0725, vhi_min_v=1.2279 |
-| `signoff sim sweep/crossings.toml levels --corner ff_hot_1v62 -j 1 --at trim_code=4 --out build/sweep/levels.ff_hot_1v62` | exit 0 | 686 | trim_code=4.0: trim_code=4, inl_pct=0.022294 |
-| `signoff sim sweep/crossings.toml charge --corner ff_hot_1v62 -j 1 --at trim_code=4 --out build/sweep/charge.ff_hot_1v62` | exit 1 | 212 | trim_code=4.0: trim_code=4, level2_swaps=4, level2_current_ua=-197.26, level2_vp_vn_v=0.019726, level2_q_fc=0.20656, level4_swaps=2, level4_current_ua=0, level4_vp_vn_v=-0, level4_q_fc=-0.59783, level6_swaps=4, level6_current_ua=197.26, level6_vp_vn_v=-0.019726, level6_q_fc=-1.4111, q_sum_fc=-0.60077, b_fc_per_v=20.502 |
-| `signoff sim sweep/crossings.toml pm --corner ff_cold -j 1 --at trim_code=4 --out build/sweep/pm.ff_cold` | exit 0 | 34 | trim_code=4.0: trim_code=4, vbp_v=1.1671, vbn_v=0.82265, vbc_v=1.1338, ng_v=1.2227, mn0_drain_v=1.1671, fb_v=0.39989, iref_ua=60.07, vhi_v=1.3585, drive_headroom_v=0.62147, replica_x_v=0.65116, x_target_v=0.65017, dc_loop_gain_db=71.63, dc_loop_phase_deg=-0.080508, crossings=1, ugf=2.7232e+06, phase_at_ugf=-87.352, ugf_mhz=2.7232, phase_margin_deg=92.648, drive_dc_loop_gain_db=18.588, dcrossings=1, drive_ugf=4.6594e+06, drive_phase_at_ugf=-114.11, drive_ugf_mhz=4.6594, drive_phase_margin_deg=65.892 |
-| `signoff sim sweep/crossings.toml startup --corner ff_cold -j 1 --at ramp_us=1 --at trim_code=4 --out build/sweep/startup.ff_cold` | exit 0 | 27 | ramp_us=1.0 trim_code=4.0: trim_code=4, startup_us=0.42074, drive_startup_us=0.35236 |
-| `signoff sim sweep/crossings.toml settle --corner ff_cold -j 1 --at trim_code=4 --out build/sweep/settle.ff_cold` | exit 0 | 75 | trim_code=4.0: trim_code=4, settle_ns=1.205, x_min_v=0.5682, x_max_v=0.6864, cascode_margin_v=0.0368, switch_margin_v=0.1132, vhi_min_v=1.3351 |
-| `signoff sim sweep/crossings.toml levels --corner ff_cold -j 1 --at trim_code=4 --out build/sweep/levels.ff_cold` | levels ff_cold trim_code=4.0: layout of array: there is no file build/layout/array.gds | 2 |  |
-| `signoff sim sweep/crossings.toml charge --corner ff_cold -j 1 --at trim_code=4 --out build/sweep/charge.ff_cold` | exit 1 | 238 | trim_code=4.0: trim_code=4, level2_swaps=4, level2_current_ua=-205.75, level2_vp_vn_v=0.020575, level2_q_fc=-0.08357, level4_swaps=2, level4_current_ua=0.0001, level4_vp_vn_v=-0, level4_q_fc=-0.60719, level6_swaps=4, level6_current_ua=205.75, level6_vp_vn_v=-0.020575, level6_q_fc=-1.145, q_sum_fc=-0.61193, b_fc_per_v=12.897 |
-| `signoff sim sweep/crossings.toml pm --corner ss_cold_rc_low -j 1 --at trim_code=4 --out build/sweep/pm.ss_cold_rc_low` | pm ss_cold_rc_low trim_code=4.0: layout of array: there is no file build/layout/array.gds | 1 |  |
-| `signoff sim sweep/crossings.toml startup --corner ss_cold_rc_low -j 1 --at ramp_us=1 --at trim_code=4 --out build/sweep/startup.ss_cold_rc_low` | startup ss_cold_rc_low ramp_us=1.0 trim_code=4.0: layout of array: there is no file build/layout/array.gds | 1 |  |
-| `signoff sim sweep/crossings.toml settle --corner ss_cold_rc_low -j 1 --at trim_code=4 --out build/sweep/settle.ss_cold_rc_low` | exit 0 | 79 | trim_code=4.0: trim_code=4, settle_ns=2.0968, x_min_v=0.564, x_max_v=0.6362, cascode_margin_v=0.0509, switch_margin_v=0.1608, vhi_min_v=1.3953 |
-| `signoff sim sweep/crossings.toml levels --corner ss_cold_rc_low -j 1 --at trim_code=4 --out build/sweep/levels.ss_cold_rc_low` | levels ss_cold_rc_low trim_code=4.0: layout of array: there is no file build/layout/array.gds | 2 |  |
-| `signoff sim sweep/crossings.toml charge --corner ss_cold_rc_low -j 1 --at trim_code=4 --out build/sweep/charge.ss_cold_rc_low` | exit 1 | 229 | trim_code=4.0: trim_code=4, level2_swaps=4, level2_current_ua=-204.43, level2_vp_vn_v=0.020443, level2_q_fc=0.76181, level4_swaps=2, level4_current_ua=0.0001, level4_vp_vn_v=-0, level4_q_fc=-0.26991, level6_swaps=4, level6_current_ua=204.43, level6_vp_vn_v=-0.020443, level6_q_fc=-1.3097, q_sum_fc=-0.27259, b_fc_per_v=25.333 |
+| `signoff sim sweep/crossings.toml crossing_trim --corner ss_hot -j 1 --out build/sweep/trim.ss_hot` | exit 0 | 20 | temp=27 vdd=1.8: trim_code=26, fs_trimmed_error_pct=0.3483, fs_untrimmed_error_pct=-11.008 |
+| `signoff sim sweep/crossings.toml crossing_trim --corner ff_hot_1v62 -j 1 --out build/sweep/trim.ff_hot_1v62` | exit 0 | 19 | temp=27 vdd=1.8: trim_code=4, fs_trimmed_error_pct=0.1759, fs_untrimmed_error_pct=18.357 |
+| `signoff sim sweep/crossings.toml crossing_trim --corner ff_cold -j 1 --out build/sweep/trim.ff_cold` | exit 0 | 19 | temp=27 vdd=1.8: trim_code=4, fs_trimmed_error_pct=0.1759, fs_untrimmed_error_pct=18.357 |
+| `signoff sim sweep/crossings.toml crossing_trim --corner ss_cold_rc_low -j 1 --out build/sweep/trim.ss_cold_rc_low` | exit 0 | 20 | temp=27 vdd=1.8: trim_code=4, fs_trimmed_error_pct=0.2059, fs_untrimmed_error_pct=18.438 |
+| `signoff sim sweep/crossings.toml crossing_trim --corner ff_hot_rc_high -j 1 --out build/sweep/trim.ff_hot_rc_high` | exit 0 | 21 | temp=27 vdd=1.8: trim_code=26, fs_trimmed_error_pct=0.2171, fs_untrimmed_error_pct=-11.054 |
+| `signoff sim sweep/crossings.toml crossing_trim --corner sf -j 1 --out build/sweep/trim.sf` | exit 0 | 23 | temp=27 vdd=1.8: trim_code=15, fs_trimmed_error_pct=-0.7158, fs_untrimmed_error_pct=0.751 |
+| `signoff sim sweep/crossings.toml crossing_trim --corner fs -j 1 --out build/sweep/trim.fs` | exit 0 | 22 | temp=27 vdd=1.8: trim_code=15, fs_trimmed_error_pct=0.4892, fs_untrimmed_error_pct=2.1139 |
+| `signoff sim sweep/crossings.toml crossing_trim --corner tt -j 1 --out build/sweep/trim.tt` | exit 0 | 22 | temp=27 vdd=1.8: trim_code=15, fs_trimmed_error_pct=-0.2726, fs_untrimmed_error_pct=1.0382 |
+| `signoff sim sweep/crossings.toml crossing_trim --corner ss_cold -j 1 --out build/sweep/trim.ss_cold` | exit 0 | 21 | temp=27 vdd=1.8: trim_code=26, fs_trimmed_error_pct=0.3483, fs_untrimmed_error_pct=-11.008 |
+| `signoff sim sweep/crossings.toml crossing_trim --corner ff_hot -j 1 --out build/sweep/trim.ff_hot` | exit 0 | 20 | temp=27 vdd=1.8: trim_code=4, fs_trimmed_error_pct=0.1759, fs_untrimmed_error_pct=18.357 |
+| `signoff sim sweep/crossings.toml pm --corner ss_hot -j 1 --at trim_code=26 --out build/sweep/pm.ss_hot` | exit 0 | 16 | trim_code=26.0: trim_code=26, vbp_v=0.92032, vbn_v=0.82842, vbc_v=1.0726, ng_v=1.1612, mn0_drain_v=0.92032, fb_v=0.39987, iref_ua=41.551, vhi_v=1.3494, drive_headroom_v=0.27055, replica_x_v=0.63319, x_target_v=0.64927, dc_loop_gain_db=64.361, dc_loop_phase_deg=-0.076968, crossings=1, ugf=1.2283e+06, phase_at_ugf=-89.221, ugf_mhz=1.2283, phase_margin_deg=90.779, drive_dc_loop_gain_db=11.645, dcrossings=1, drive_ugf=2.127e+06, drive_phase_at_ugf=-92.924, drive_ugf_mhz=2.127, drive_phase_margin_deg=87.076 |
+| `signoff sim sweep/crossings.toml startup --corner ss_hot -j 1 --at ramp_us=1 --at trim_code=26 --out build/sweep/startup.ss_hot` | exit 0 | 23 | ramp_us=1.0 trim_code=26.0: trim_code=26, startup_us=2.0233, drive_startup_us=1.9171 |
+| `signoff sim sweep/crossings.toml settle --corner ss_hot -j 1 --at trim_code=26 --out build/sweep/settle.ss_hot` | exit 0 | 70 | trim_code=26.0: trim_code=26, settle_ns=1.8496, x_min_v=0.5948, x_max_v=0.6633, cascode_margin_v=0.0367, switch_margin_v=0.0939, vhi_min_v=1.3299 |
+| `signoff sim sweep/crossings.toml levels --corner ss_hot -j 1 --at trim_code=26 --out build/sweep/levels.ss_hot` | exit 0 | 610 | trim_code=26.0: trim_code=26, inl_pct=0.019082 |
+| `signoff sim sweep/crossings.toml charge --corner ss_hot -j 1 --at trim_code=26 --out build/sweep/charge.ss_hot` | exit 1 | 237 | trim_code=26.0: trim_code=26, level2_swaps=4, level2_current_ua=-189.35, level2_vp_vn_v=0.018935, level2_q_fc=0.7158, level4_swaps=2, level4_current_ua=0, level4_vp_vn_v=-0, level4_q_fc=-0.03089, level6_swaps=4, level6_current_ua=189.36, level6_vp_vn_v=-0.018936, level6_q_fc=-0.76672, q_sum_fc=-0.027268, b_fc_per_v=19.573 |
+| `signoff sim sweep/crossings.toml pm --corner ff_hot_1v62 -j 1 --at trim_code=4 --out build/sweep/pm.ff_hot_1v62` | exit 0 | 13 | trim_code=4.0: trim_code=4, vbp_v=1.0275, vbn_v=0.79967, vbc_v=1.0583, ng_v=1.1526, mn0_drain_v=1.0275, fb_v=0.39977, iref_ua=55.032, vhi_v=1.2516, drive_headroom_v=0.36839, replica_x_v=0.65028, x_target_v=0.65034, dc_loop_gain_db=56.929, dc_loop_phase_deg=-0.023521, crossings=1, ugf=1.7064e+06, phase_at_ugf=-90.106, ugf_mhz=1.7064, phase_margin_deg=89.894, drive_dc_loop_gain_db=14.124, dcrossings=1, drive_ugf=2.9275e+06, drive_phase_at_ugf=-105.87, drive_ugf_mhz=2.9275, drive_phase_margin_deg=74.126 |
+| `signoff sim sweep/crossings.toml startup --corner ff_hot_1v62 -j 1 --at ramp_us=1 --at trim_code=4 --out build/sweep/startup.ff_hot_1v62` | exit 0 | 29 | ramp_us=1.0 trim_code=4.0: trim_code=4, startup_us=1.5191, drive_startup_us=1.4802 |
+| `signoff sim sweep/crossings.toml settle --corner ff_hot_1v62 -j 1 --at trim_code=4 --out build/sweep/settle.ff_hot_1v62` | exit 0 | 79 | trim_code=4.0: trim_code=4, settle_ns=1.357, x_min_v=0.6102, x_max_v=0.683, cascode_margin_v=0.0244, switch_margin_v=0.0705, vhi_min_v=1.2281 |
+| `signoff sim sweep/crossings.toml levels --corner ff_hot_1v62 -j 1 --at trim_code=4 --out build/sweep/levels.ff_hot_1v62` | exit 0 | 605 | trim_code=4.0: trim_code=4, inl_pct=0.023845 |
+| `signoff sim sweep/crossings.toml charge --corner ff_hot_1v62 -j 1 --at trim_code=4 --out build/sweep/charge.ff_hot_1v62` | exit 1 | 216 | trim_code=4.0: trim_code=4, level2_swaps=4, level2_current_ua=-197.26, level2_vp_vn_v=0.019726, level2_q_fc=0.78172, level4_swaps=2, level4_current_ua=0, level4_vp_vn_v=-0, level4_q_fc=-0.01372, level6_swaps=4, level6_current_ua=197.26, level6_vp_vn_v=-0.019726, level6_q_fc=-0.79972, q_sum_fc=-0.010573, b_fc_per_v=20.043 |
+| `signoff sim sweep/crossings.toml pm --corner ff_cold -j 1 --at trim_code=4 --out build/sweep/pm.ff_cold` | exit 0 | 24 | trim_code=4.0: trim_code=4, vbp_v=1.1672, vbn_v=0.82265, vbc_v=1.1338, ng_v=1.2228, mn0_drain_v=1.1672, fb_v=0.3999, iref_ua=60.072, vhi_v=1.3585, drive_headroom_v=0.62149, replica_x_v=0.65114, x_target_v=0.65015, dc_loop_gain_db=71.631, dc_loop_phase_deg=-0.081588, crossings=1, ugf=2.6861e+06, phase_at_ugf=-87.486, ugf_mhz=2.6861, phase_margin_deg=92.514, drive_dc_loop_gain_db=18.588, dcrossings=1, drive_ugf=4.6594e+06, drive_phase_at_ugf=-114.11, drive_ugf_mhz=4.6594, drive_phase_margin_deg=65.891 |
+| `signoff sim sweep/crossings.toml startup --corner ff_cold -j 1 --at ramp_us=1 --at trim_code=4 --out build/sweep/startup.ff_cold` | exit 0 | 24 | ramp_us=1.0 trim_code=4.0: trim_code=4, startup_us=0.42327, drive_startup_us=0.35371 |
+| `signoff sim sweep/crossings.toml settle --corner ff_cold -j 1 --at trim_code=4 --out build/sweep/settle.ff_cold` | exit 0 | 80 | trim_code=4.0: trim_code=4, settle_ns=1.1629, x_min_v=0.5639, x_max_v=0.6879, cascode_margin_v=0.0327, switch_margin_v=0.1126, vhi_min_v=1.3353 |
+| `signoff sim sweep/crossings.toml levels --corner ff_cold -j 1 --at trim_code=4 --out build/sweep/levels.ff_cold` | exit 0 | 718 | trim_code=4.0: trim_code=4, inl_pct=0.017899 |
+| `signoff sim sweep/crossings.toml charge --corner ff_cold -j 1 --at trim_code=4 --out build/sweep/charge.ff_cold` | exit 1 | 244 | trim_code=4.0: trim_code=4, level2_swaps=4, level2_current_ua=-205.75, level2_vp_vn_v=0.020575, level2_q_fc=0.51915, level4_swaps=2, level4_current_ua=0, level4_vp_vn_v=-0, level4_q_fc=-0.00237, level6_swaps=4, level6_current_ua=205.75, level6_vp_vn_v=-0.020575, level6_q_fc=-0.52583, q_sum_fc=-0.003017, b_fc_per_v=12.697 |
+| `signoff sim sweep/crossings.toml pm --corner ss_cold_rc_low -j 1 --at trim_code=4 --out build/sweep/pm.ss_cold_rc_low` | exit 0 | 18 | trim_code=4.0: trim_code=4, vbp_v=0.65437, vbn_v=0.8565, vbc_v=1.1596, ng_v=1.2595, mn0_drain_v=0.65437, fb_v=0.39989, iref_ua=60.536, vhi_v=1.4179, drive_headroom_v=0.20206, replica_x_v=0.61264, x_target_v=0.64384, dc_loop_gain_db=64.59, dc_loop_phase_deg=-0.034992, crossings=1, ugf=2.7834e+06, phase_at_ugf=-87.787, ugf_mhz=2.7833, phase_margin_deg=92.213, drive_dc_loop_gain_db=11.704, dcrossings=1, drive_ugf=3.6504e+06, drive_phase_at_ugf=-94.835, drive_ugf_mhz=3.6504, drive_phase_margin_deg=85.165 |
+| `signoff sim sweep/crossings.toml startup --corner ss_cold_rc_low -j 1 --at ramp_us=1 --at trim_code=4 --out build/sweep/startup.ss_cold_rc_low` | exit 0 | 27 | ramp_us=1.0 trim_code=4.0: trim_code=4, startup_us=0.83933, drive_startup_us=0.75833 |
+| `signoff sim sweep/crossings.toml settle --corner ss_cold_rc_low -j 1 --at trim_code=4 --out build/sweep/settle.ss_cold_rc_low` | exit 0 | 84 | trim_code=4.0: trim_code=4, settle_ns=2.0008, x_min_v=0.5647, x_max_v=0.6343, cascode_margin_v=0.0515, switch_margin_v=0.1622, vhi_min_v=1.3955 |
+| `signoff sim sweep/crossings.toml levels --corner ss_cold_rc_low -j 1 --at trim_code=4 --out build/sweep/levels.ss_cold_rc_low` | exit 0 | 704 | trim_code=4.0: trim_code=4, inl_pct=0.020128 |
+| `signoff sim sweep/crossings.toml charge --corner ss_cold_rc_low -j 1 --at trim_code=4 --out build/sweep/charge.ss_cold_rc_low` | exit 1 | 244 | trim_code=4.0: trim_code=4, level2_swaps=4, level2_current_ua=-204.43, level2_vp_vn_v=0.020443, level2_q_fc=0.95319, level4_swaps=2, level4_current_ua=0, level4_vp_vn_v=-0, level4_q_fc=-0.00203, level6_swaps=4, level6_current_ua=204.43, level6_vp_vn_v=-0.020443, level6_q_fc=-0.95239, q_sum_fc=-0.00040947, b_fc_per_v=23.304 |
 | `signoff sim sweep/crossings.toml pm --corner ff_hot_rc_high -j 1 --at trim_code=26 --out build/sweep/pm.ff_hot_rc_high` | exit 0 | 14 | trim_code=26.0: trim_code=26, vbp_v=1.4468, vbn_v=0.79618, vbc_v=1.0446, ng_v=1.125, mn0_drain_v=1.4468, fb_v=0.39983, iref_ua=41.228, vhi_v=1.2812, drive_headroom_v=0.69878, replica_x_v=0.6665, x_target_v=0.65532, dc_loop_gain_db=66.377, dc_loop_phase_deg=-0.10231, crossings=1, ugf=1.1657e+06, phase_at_ugf=-88.911, ugf_mhz=1.1657, phase_margin_deg=91.089, drive_dc_loop_gain_db=13.811, dcrossings=1, drive_ugf=2.5088e+06, drive_phase_at_ugf=-103.04, drive_ugf_mhz=2.5088, drive_phase_margin_deg=76.96 |
-| `signoff sim sweep/crossings.toml startup --corner ff_hot_rc_high -j 1 --at ramp_us=1 --at trim_code=26 --out build/sweep/startup.ff_hot_rc_high` | exit 0 | 24 | ramp_us=1.0 trim_code=26.0: trim_code=26, startup_us=1.5743, drive_startup_us=1.5182 |
-| `signoff sim sweep/crossings.toml settle --corner ff_hot_rc_high -j 1 --at trim_code=26 --out build/sweep/settle.ff_hot_rc_high` | exit 0 | 81 | trim_code=26.0: trim_code=26, settle_ns=1.1551, x_min_v=0.6173, x_max_v=0.7224, cascode_margin_v=0.043, switch_margin_v=0.031, vhi_min_v=1.261 |
-| `signoff sim sweep/crossings.toml levels --corner ff_hot_rc_high -j 1 --at trim_code=26 --out build/sweep/levels.ff_hot_rc_high` | exit 0 | 522 | trim_code=26.0: trim_code=26, inl_pct=0.014686 |
-| `signoff sim sweep/crossings.toml charge --corner ff_hot_rc_high -j 1 --at trim_code=26 --out build/sweep/charge.ff_hot_rc_high` | exit 1 | 248 | trim_code=26.0: trim_code=26, level2_swaps=4, level2_current_ua=-193.33, level2_vp_vn_v=0.019333, level2_q_fc=0.44199, level4_swaps=2, level4_current_ua=0, level4_vp_vn_v=-0, level4_q_fc=-0.02027, level6_swaps=4, level6_current_ua=193.33, level6_vp_vn_v=-0.019333, level6_q_fc=-0.47951, q_sum_fc=-0.019262, b_fc_per_v=11.916 |
-| `signoff sim sweep/crossings.toml pm --corner sf -j 1 --at trim_code=15 --out build/sweep/pm.sf` | exit 0 | 17 | trim_code=15.0: trim_code=15, vbp_v=0.91139, vbn_v=0.79885, vbc_v=1.0726, ng_v=1.1702, mn0_drain_v=0.91139, fb_v=0.39992, iref_ua=49.975, vhi_v=1.3102, drive_headroom_v=0.48981, replica_x_v=0.64058, x_target_v=0.6474, dc_loop_gain_db=71.604, dc_loop_phase_deg=-0.11354, crossings=1, ugf=1.9214e+06, phase_at_ugf=-88.11, ugf_mhz=1.9214, phase_margin_deg=91.89, drive_dc_loop_gain_db=20.098, dcrossings=1, drive_ugf=3.3777e+06, drive_phase_at_ugf=-107.29, drive_ugf_mhz=3.3777, drive_phase_margin_deg=72.71 |
-| `signoff sim sweep/crossings.toml startup --corner sf -j 1 --at ramp_us=1 --at trim_code=15 --out build/sweep/startup.sf` | exit 0 | 27 | ramp_us=1.0 trim_code=15.0: trim_code=15, startup_us=1.0799, drive_startup_us=1.0268 |
-| `signoff sim sweep/crossings.toml settle --corner sf -j 1 --at trim_code=15 --out build/sweep/settle.sf` | exit 0 | 86 | trim_code=15.0: trim_code=15, settle_ns=1.4403, x_min_v=0.5866, x_max_v=0.6769, cascode_margin_v=0.0461, switch_margin_v=0.1004, vhi_min_v=1.289 |
-| `signoff sim sweep/crossings.toml levels --corner sf -j 1 --at trim_code=15 --out build/sweep/levels.sf` | exit 0 | 536 | trim_code=15.0: trim_code=15, inl_pct=0.016947 |
-| `signoff sim sweep/crossings.toml charge --corner sf -j 1 --at trim_code=15 --out build/sweep/charge.sf` | exit 1 | 247 | trim_code=15.0: trim_code=15, level2_swaps=4, level2_current_ua=-198.58, level2_vp_vn_v=0.019858, level2_q_fc=0.32637, level4_swaps=2, level4_current_ua=0, level4_vp_vn_v=-0, level4_q_fc=-0.16048, level6_swaps=4, level6_current_ua=198.58, level6_vp_vn_v=-0.019858, level6_q_fc=-0.64238, q_sum_fc=-0.15883, b_fc_per_v=12.196 |
-| `signoff sim sweep/crossings.toml pm --corner fs -j 1 --at trim_code=15 --out build/sweep/pm.fs` | exit 0 | 15 | trim_code=15.0: trim_code=15, vbp_v=1.1302, vbn_v=0.85719, vbc_v=1.1449, ng_v=1.2248, mn0_drain_v=1.1302, fb_v=0.39982, iref_ua=49.962, vhi_v=1.4231, drive_headroom_v=0.3769, replica_x_v=0.65067, x_target_v=0.65154, dc_loop_gain_db=66.105, dc_loop_phase_deg=-0.06856, crossings=1, ugf=1.6874e+06, phase_at_ugf=-88.464, ugf_mhz=1.6874, phase_margin_deg=91.536, drive_dc_loop_gain_db=18.57, dcrossings=1, drive_ugf=3.2313e+06, drive_phase_at_ugf=-110.09, drive_ugf_mhz=3.2313, drive_phase_margin_deg=69.91 |
-| `signoff sim sweep/crossings.toml startup --corner fs -j 1 --at ramp_us=1 --at trim_code=15 --out build/sweep/startup.fs` | exit 0 | 19 | ramp_us=1.0 trim_code=15.0: trim_code=15, startup_us=1.2578, drive_startup_us=1.181 |
-| `signoff sim sweep/crossings.toml settle --corner fs -j 1 --at trim_code=15 --out build/sweep/settle.fs` | exit 0 | 80 | trim_code=15.0: trim_code=15, settle_ns=1.4215, x_min_v=0.595, x_max_v=0.6664, cascode_margin_v=0.0523, switch_margin_v=0.1127, vhi_min_v=1.4002 |
-| `signoff sim sweep/crossings.toml levels --corner fs -j 1 --at trim_code=15 --out build/sweep/levels.fs` | exit 0 | 520 | trim_code=15.0: trim_code=15, inl_pct=0.021767 |
-| `signoff sim sweep/crossings.toml charge --corner fs -j 1 --at trim_code=15 --out build/sweep/charge.fs` | exit 1 | 230 | trim_code=15.0: trim_code=15, level2_swaps=4, level2_current_ua=-200.99, level2_vp_vn_v=0.020099, level2_q_fc=0.64141, level4_swaps=2, level4_current_ua=0, level4_vp_vn_v=-0, level4_q_fc=-0.05563, level6_swaps=4, level6_current_ua=200.99, level6_vp_vn_v=-0.020099, level6_q_fc=-0.75532, q_sum_fc=-0.056509, b_fc_per_v=17.373 |
-| `signoff sim sweep/crossings.toml fullscale --corner tt -j 1 --at vdd=1.8 --at temp=-40,27,125 --at trim_code=15 --out build/sweep/fullscale.tt` | exit 0 | 11 | temp=-40.0 trim_code=15.0 vdd=1.8: trim_code=15, full_scale_ua=409.53, fs_error_pct=2.3822; temp=27.0 trim_code=15.0 vdd=1.8: trim_code=15, full_scale_ua=398.91, fs_error_pct=-0.27257; temp=125.0 trim_code=15.0 vdd=1.8: trim_code=15, full_scale_ua=380.45, fs_error_pct=-4.8872 |
-| `signoff sim sweep/crossings.toml fullscale --corner ss_cold -j 1 --at vdd=1.8 --at temp=-40,27,125 --at trim_code=26 --out build/sweep/fullscale.ss_cold` | exit 0 | 15 | temp=-40.0 trim_code=26.0 vdd=1.8: trim_code=26, full_scale_ua=411.66, fs_error_pct=2.9149; temp=27.0 trim_code=26.0 vdd=1.8: trim_code=26, full_scale_ua=401.39, fs_error_pct=0.3483; temp=125.0 trim_code=26.0 vdd=1.8: trim_code=26, full_scale_ua=380.85, fs_error_pct=-4.7883 |
-| `signoff sim sweep/crossings.toml fullscale --corner ff_hot -j 1 --at vdd=1.8 --at temp=-40,27,125 --at trim_code=4 --out build/sweep/fullscale.ff_hot` | exit 0 | 11 | temp=-40.0 trim_code=4.0 vdd=1.8: trim_code=4, full_scale_ua=410.2, fs_error_pct=2.5498; temp=27.0 trim_code=4.0 vdd=1.8: trim_code=4, full_scale_ua=400.7, fs_error_pct=0.17585; temp=125.0 trim_code=4.0 vdd=1.8: trim_code=4, full_scale_ua=397.4, fs_error_pct=-0.65092 |
-| `signoff sim sweep/crossings.toml trim_spread --corner tt -j 2 --samples 30 --out build/sweep/trim_spread.tt` | exit 1 | 743 | mismatch: trim_code=13..16(sigma 0.868), fs_trimmed_error_pct=-0.654..0.5811(sigma 0.358), fs_untrimmed_error_pct=-0.4944..4.7731(sigma 1.23), largest_step_pct=1.3136..1.6633(sigma 0.104), smallest_step_pct=0.8884..1.2634(sigma 0.0921); trim_code=15, fs_trimmed_error_pct=-0.2726, fs_untrimmed_error_pct=1.0382, largest_step_pct=1.3058, smallest_step_pct=1.2879 |
-| `signoff sim sweep/crossings.toml mismatch --corner ss_cold -j 1 --samples 30 --out build/sweep/mismatch.ss_cold` | exit 0 | 285 | mismatch: unit0=4.4623e-05..4.7059e-05(sigma 5.8e-07), unit1=4.4482e-05..4.7323e-05(sigma 6.37e-07), unit2=4.4637e-05..4.718e-05(sigma 5.78e-07), unit3=4.4414e-05..4.7218e-05(sigma 6.12e-07), unit4=4.4488e-05..4.7292e-05(sigma 6.49e-07), unit5=4.4544e-05..4.7466e-05(sigma 6.36e-07), unit6=4.4347e-05..4.7074e-05(sigma 6.04e-07), unit7=4.4257e-05..4.737e-05(sigma 6.58e-07), unit_error_pct=-0.69976..0.68798(sigma 0.371) |
-| `signoff sim sweep/crossings.toml mismatch --corner ff_hot -j 1 --samples 30 --out build/sweep/mismatch.ff_hot` | exit 0 | 180 | mismatch: unit0=5.6924e-05..5.9832e-05(sigma 6.67e-07), unit1=5.7056e-05..5.9734e-05(sigma 6.65e-07), unit2=5.7011e-05..5.9611e-05(sigma 6.48e-07), unit3=5.7052e-05..6.002e-05(sigma 6.99e-07), unit4=5.7019e-05..5.9738e-05(sigma 6.74e-07), unit5=5.6984e-05..5.9721e-05(sigma 6.78e-07), unit6=5.69e-05..5.9915e-05(sigma 6.82e-07), unit7=5.6889e-05..5.9748e-05(sigma 6.89e-07), unit_error_pct=-0.39005..0.3759(sigma 0.198) |
+| `signoff sim sweep/crossings.toml startup --corner ff_hot_rc_high -j 1 --at ramp_us=1 --at trim_code=26 --out build/sweep/startup.ff_hot_rc_high` | exit 0 | 32 | ramp_us=1.0 trim_code=26.0: trim_code=26, startup_us=1.5743, drive_startup_us=1.5182 |
+| `signoff sim sweep/crossings.toml settle --corner ff_hot_rc_high -j 1 --at trim_code=26 --out build/sweep/settle.ff_hot_rc_high` | exit 0 | 73 | trim_code=26.0: trim_code=26, settle_ns=1.1214, x_min_v=0.6159, x_max_v=0.7246, cascode_margin_v=0.0417, switch_margin_v=0.0293, vhi_min_v=1.2612 |
+| `signoff sim sweep/crossings.toml levels --corner ff_hot_rc_high -j 1 --at trim_code=26 --out build/sweep/levels.ff_hot_rc_high` | exit 0 | 704 | trim_code=26.0: trim_code=26, inl_pct=0.014343 |
+| `signoff sim sweep/crossings.toml charge --corner ff_hot_rc_high -j 1 --at trim_code=26 --out build/sweep/charge.ff_hot_rc_high` | exit 1 | 248 | trim_code=26.0: trim_code=26, level2_swaps=4, level2_current_ua=-193.33, level2_vp_vn_v=0.019333, level2_q_fc=0.44908, level4_swaps=2, level4_current_ua=0, level4_vp_vn_v=-0, level4_q_fc=-0.00572, level6_swaps=4, level6_current_ua=193.33, level6_vp_vn_v=-0.019333, level6_q_fc=-0.45189, q_sum_fc=-0.0028448, b_fc_per_v=11.651 |
+| `signoff sim sweep/crossings.toml pm --corner sf -j 1 --at trim_code=15 --out build/sweep/pm.sf` | exit 0 | 15 | trim_code=15.0: trim_code=15, vbp_v=0.91139, vbn_v=0.79885, vbc_v=1.0726, ng_v=1.1702, mn0_drain_v=0.91139, fb_v=0.39992, iref_ua=49.975, vhi_v=1.3102, drive_headroom_v=0.48981, replica_x_v=0.64058, x_target_v=0.6474, dc_loop_gain_db=71.604, dc_loop_phase_deg=-0.11354, crossings=1, ugf=1.9214e+06, phase_at_ugf=-88.11, ugf_mhz=1.9214, phase_margin_deg=91.89, drive_dc_loop_gain_db=20.098, dcrossings=1, drive_ugf=3.3777e+06, drive_phase_at_ugf=-107.29, drive_ugf_mhz=3.3777, drive_phase_margin_deg=72.71 |
+| `signoff sim sweep/crossings.toml startup --corner sf -j 1 --at ramp_us=1 --at trim_code=15 --out build/sweep/startup.sf` | exit 0 | 24 | ramp_us=1.0 trim_code=15.0: trim_code=15, startup_us=1.0799, drive_startup_us=1.0268 |
+| `signoff sim sweep/crossings.toml settle --corner sf -j 1 --at trim_code=15 --out build/sweep/settle.sf` | exit 0 | 75 | trim_code=15.0: trim_code=15, settle_ns=1.3772, x_min_v=0.5826, x_max_v=0.6786, cascode_margin_v=0.0423, switch_margin_v=0.0999, vhi_min_v=1.2891 |
+| `signoff sim sweep/crossings.toml levels --corner sf -j 1 --at trim_code=15 --out build/sweep/levels.sf` | exit 0 | 733 | trim_code=15.0: trim_code=15, inl_pct=0.016579 |
+| `signoff sim sweep/crossings.toml charge --corner sf -j 1 --at trim_code=15 --out build/sweep/charge.sf` | exit 1 | 231 | trim_code=15.0: trim_code=15, level2_swaps=4, level2_current_ua=-198.57, level2_vp_vn_v=0.019858, level2_q_fc=0.4594, level4_swaps=2, level4_current_ua=0, level4_vp_vn_v=-0, level4_q_fc=-0.00784, level6_swaps=4, level6_current_ua=198.58, level6_vp_vn_v=-0.019858, level6_q_fc=-0.46795, q_sum_fc=-0.0054644, b_fc_per_v=11.675 |
+| `signoff sim sweep/crossings.toml pm --corner fs -j 1 --at trim_code=15 --out build/sweep/pm.fs` | exit 0 | 16 | trim_code=15.0: trim_code=15, vbp_v=1.1302, vbn_v=0.85719, vbc_v=1.1449, ng_v=1.2248, mn0_drain_v=1.1302, fb_v=0.39982, iref_ua=49.962, vhi_v=1.4231, drive_headroom_v=0.3769, replica_x_v=0.65067, x_target_v=0.65154, dc_loop_gain_db=66.105, dc_loop_phase_deg=-0.06856, crossings=1, ugf=1.6874e+06, phase_at_ugf=-88.464, ugf_mhz=1.6874, phase_margin_deg=91.536, drive_dc_loop_gain_db=18.57, dcrossings=1, drive_ugf=3.2313e+06, drive_phase_at_ugf=-110.09, drive_ugf_mhz=3.2313, drive_phase_margin_deg=69.91 |
+| `signoff sim sweep/crossings.toml startup --corner fs -j 1 --at ramp_us=1 --at trim_code=15 --out build/sweep/startup.fs` | exit 0 | 24 | ramp_us=1.0 trim_code=15.0: trim_code=15, startup_us=1.2578, drive_startup_us=1.181 |
+| `signoff sim sweep/crossings.toml settle --corner fs -j 1 --at trim_code=15 --out build/sweep/settle.fs` | exit 0 | 76 | trim_code=15.0: trim_code=15, settle_ns=1.3701, x_min_v=0.5955, x_max_v=0.6661, cascode_margin_v=0.0528, switch_margin_v=0.1152, vhi_min_v=1.4004 |
+| `signoff sim sweep/crossings.toml levels --corner fs -j 1 --at trim_code=15 --out build/sweep/levels.fs` | exit 0 | 610 | trim_code=15.0: trim_code=15, inl_pct=0.02134 |
+| `signoff sim sweep/crossings.toml charge --corner fs -j 1 --at trim_code=15 --out build/sweep/charge.fs` | exit 1 | 249 | trim_code=15.0: trim_code=15, level2_swaps=4, level2_current_ua=-200.99, level2_vp_vn_v=0.020099, level2_q_fc=0.65638, level4_swaps=2, level4_current_ua=0, level4_vp_vn_v=-0, level4_q_fc=-0.00729, level6_swaps=4, level6_current_ua=200.99, level6_vp_vn_v=-0.020099, level6_q_fc=-0.66498, q_sum_fc=-0.0052951, b_fc_per_v=16.436 |
+| `signoff sim sweep/crossings.toml fullscale --corner tt -j 1 --at vdd=1.8 --at temp=-40,27,125 --at trim_code=15 --out build/sweep/fullscale.tt` | exit 0 | 14 | temp=-40.0 trim_code=15.0 vdd=1.8: trim_code=15, full_scale_ua=409.53, fs_error_pct=2.3822; temp=27.0 trim_code=15.0 vdd=1.8: trim_code=15, full_scale_ua=398.91, fs_error_pct=-0.27257; temp=125.0 trim_code=15.0 vdd=1.8: trim_code=15, full_scale_ua=380.45, fs_error_pct=-4.8872 |
+| `signoff sim sweep/crossings.toml fullscale --corner ss_cold -j 1 --at vdd=1.8 --at temp=-40,27,125 --at trim_code=26 --out build/sweep/fullscale.ss_cold` | exit 0 | 14 | temp=-40.0 trim_code=26.0 vdd=1.8: trim_code=26, full_scale_ua=411.66, fs_error_pct=2.9149; temp=27.0 trim_code=26.0 vdd=1.8: trim_code=26, full_scale_ua=401.39, fs_error_pct=0.3483; temp=125.0 trim_code=26.0 vdd=1.8: trim_code=26, full_scale_ua=380.85, fs_error_pct=-4.7883 |
+| `signoff sim sweep/crossings.toml fullscale --corner ff_hot -j 1 --at vdd=1.8 --at temp=-40,27,125 --at trim_code=4 --out build/sweep/fullscale.ff_hot` | exit 0 | 13 | temp=-40.0 trim_code=4.0 vdd=1.8: trim_code=4, full_scale_ua=410.2, fs_error_pct=2.5498; temp=27.0 trim_code=4.0 vdd=1.8: trim_code=4, full_scale_ua=400.7, fs_error_pct=0.17585; temp=125.0 trim_code=4.0 vdd=1.8: trim_code=4, full_scale_ua=397.4, fs_error_pct=-0.65092 |
+| `signoff sim sweep/crossings.toml trim_spread --corner tt -j 2 --samples 30 --out build/sweep/trim_spread.tt` | exit 1 | 651 | mismatch: trim_code=13..16(sigma 0.913), fs_trimmed_error_pct=-0.6591..0.6723(sigma 0.351), fs_untrimmed_error_pct=-0.4734..4.9165(sigma 1.27), largest_step_pct=1.3133..1.6619(sigma 0.104), smallest_step_pct=0.8877..1.2631(sigma 0.092); trim_code=15, fs_trimmed_error_pct=-0.2726, fs_untrimmed_error_pct=1.0382, largest_step_pct=1.3058, smallest_step_pct=1.2879 |
+| `signoff sim sweep/crossings.toml mismatch --corner ss_cold -j 1 --samples 30 --out build/sweep/mismatch.ss_cold` | exit 0 | 334 | mismatch: unit0=4.4512e-05..4.7217e-05(sigma 6.01e-07), unit1=4.4355e-05..4.7158e-05(sigma 6.12e-07), unit2=4.4558e-05..4.7395e-05(sigma 6.31e-07), unit3=4.4383e-05..4.7445e-05(sigma 6.31e-07), unit4=4.4564e-05..4.6919e-05(sigma 5.98e-07), unit5=4.4535e-05..4.6848e-05(sigma 5.85e-07), unit6=4.4534e-05..4.7111e-05(sigma 5.99e-07), unit7=4.4524e-05..4.7189e-05(sigma 6.23e-07), unit_error_pct=-0.43741..0.91287(sigma 0.354) |
+| `signoff sim sweep/crossings.toml mismatch --corner ff_hot -j 1 --samples 30 --out build/sweep/mismatch.ff_hot` | exit 0 | 196 | mismatch: unit0=5.6909e-05..5.9852e-05(sigma 6.85e-07), unit1=5.7055e-05..5.9799e-05(sigma 6.77e-07), unit2=5.6963e-05..5.9977e-05(sigma 6.93e-07), unit3=5.6913e-05..6.0033e-05(sigma 6.93e-07), unit4=5.7043e-05..5.975e-05(sigma 6.77e-07), unit5=5.7061e-05..5.9653e-05(sigma 6.6e-07), unit6=5.6962e-05..5.978e-05(sigma 6.75e-07), unit7=5.705e-05..5.9837e-05(sigma 6.91e-07), unit_error_pct=-0.24151..0.51908(sigma 0.203) |
