@@ -9,8 +9,7 @@ sys.path.insert(0, str(ROOT))
 from elvane.spice import figures, run_ngspice  # noqa: E402
 from elvane.trim import trim_search  # noqa: E402
 
-DECK = """elvane full scale at trim code {code}
-.include {header}
+CIRCUIT = """.include {header}
 .include {netlist}
 {top}
 vdd vdd 0 {{vdd}}
@@ -29,8 +28,9 @@ vcmp cmp 0 {{vcm}}
 vcmn cmn 0 {{vcm}}
 rlp cmp outp 100
 rln cmn outn 100
+"""
 
-.control
+CONTROL = """.control
 op
 let full_scale = -i(vcmp) - i(vcmn)
 print full_scale
@@ -45,11 +45,15 @@ def top_level():
     return "\n".join(line for line in text.splitlines() if not re.match(r"\s*\.include", line, re.I))
 
 
-def deck(code):
+def circuit(trims):
     selects = "\n".join(f"rsel{i} {'selh' if i < 4 else '0'} sel{i} 100" for i in range(8))
+    return CIRCUIT.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
+                          top=top_level(), selects=selects, trims=trims)
+
+
+def deck(code):
     trims = "\n".join(f"rtrim{bit} {'trimh' if code >> bit & 1 else '0'} trim{bit} 1k" for bit in range(5))
-    return DECK.format(code=code, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
-                       top=top_level(), selects=selects, trims=trims)
+    return f"elvane full scale at trim code {code}\n" + circuit(trims) + "\n" + CONTROL
 
 
 def measure(code):
@@ -66,14 +70,20 @@ def table_code(process):
     return int(match[1])
 
 
-def main():
-    result = trim_search(measure)
+def report(result):
     if result is None:
         print("trim: no value, the measured currents are not a working trim curve")
-        return
+        return False
     print(f"trim_code = {result.code}")
     print(f"fs_trimmed_error_pct = {result.trimmed_error_pct:.4f}")
     print(f"fs_untrimmed_error_pct = {result.untrimmed_error_pct:.4f}")
+    return True
+
+
+def main():
+    result = trim_search(measure)
+    if not report(result):
+        return
     print(f"largest_nominal_step_pct = {result.step_pct:.4f}")
     listed = table_code(os.environ["SIGNOFF_PROCESS"])
     if listed != result.code:
