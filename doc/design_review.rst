@@ -39,7 +39,9 @@ Findings on the plan
      - blocks in-band error
      - the model adds b_i (Vp - Vn) per transition, fitted from toggles against
        two backgrounds.
-     - comes with the model (pending).
+     - ``charge_b`` row at every corner, missed and pending at 14 fC/V to
+       20 fC/V on the extracted array; the model's b_i come with the model
+       (pending).
    * - 4
      - Only the mean of q_rise + q_fall over the eight elements counts in
        band; the old budget added the random part wrongly.
@@ -79,7 +81,9 @@ Findings on the plan
      - requirement met nominally only
      - binary legs kept; the trim bench prints the largest nominal step and
        the datasheet states that the step is met by design only.
-     - trim bench; spread in mismatch is a pending sweep.
+     - trim bench; ``make trim-spread`` measures every step in 30 mismatch
+       samples. The measured MSB step is 1.306 % on nominal devices and over
+       1.3 % in every sample, so ``trim-step`` stands in ``signoff/pending``.
    * - 10
      - Resistor temperature figures used tc1 alone.
      - cosmetic

@@ -50,10 +50,12 @@ level. The runs that made the figures are named under the table.
 | full-scale error at code 10000, 27 C, 1.8 V (%) | reported | ext | +1.04 | -11.01 | +18.36 |
 | full scale at the corner's own supply and temperature, 27 C code (uA) | | ext | 398.9 | 409.0 | 400.0 |
 | largest nominal trim step (% of nominal) | at most 1.3 | | 1.299 | 1.299 | 1.299 |
+| largest measured trim step, nominal devices (% of nominal) | at most 1.3 | ext | 1.306 | | |
+| largest measured trim step, 30 mismatch samples, least to greatest (%) | at most 1.3 | ext | 1.313 to 1.662 | | |
 | unit-current mismatch sigma, 30 samples, Vth mismatch only (%) | at most 0.5 | ext | 0.277 | 0.354 | 0.203 |
-| reference loop phase margin (deg) | at least 55 | sch | 91.7 | 93.7 | 89.9 |
-| reference loop unity-gain frequency (MHz) | | sch | 1.83 | 1.86 | 1.74 |
-| reference current Iref (uA) | | sch | 49.97 | 45.35 | 55.04 |
+| reference loop phase margin (deg) | at least 55 | ext | 91.7 | 93.7 | 89.9 |
+| reference loop unity-gain frequency (MHz) | | ext | 1.83 | 1.86 | 1.74 |
+| reference current Iref (uA) | | ext | 49.97 | 45.35 | 55.04 |
 | power at 80 MHz, -6 dBFS modulator input (mW) | at most 2.5 | ext | 0.957 | | |
 | nine levels and ramp, worst settled level error (% FS) | at most 0.1 | ext | 0.0190 | 0.0147 | 0.0237 |
 | start-up after a 1 us and a 100 us supply ramp (us) | at most 10 | ext | 1.10, 0 | 1.07, 0 | 1.03, 0 |
