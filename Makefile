@@ -1,10 +1,10 @@
-BENCHES := settle charge levels trim mismatch pm startup power
+BENCHES := settle charge levels trim mismatch pm startup power model inband
 VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: all setup test typical signoff trim-table clean layout layout-plot
 
-all: setup cosim layout
+all: setup cosim model layout
 
 setup: $(VENV)/.done
 
@@ -14,6 +14,9 @@ $(VENV)/.done: requirements.txt
 	touch $@
 
 include tb/cosim.mk
+include model/model.mk
+include flow/flow.mk
+include doc/datasheet.mk
 
 test: setup
 	python -m pytest -q tests

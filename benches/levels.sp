@@ -53,7 +53,8 @@ cln outn 0 1p
 .control
 set wr_singlescale
 set wr_vecnames
-tran 10p 706.25n 25n
+* without its own ceiling the step would be held to the 10 ps print step, ten times the run time
+tran 10p 706.25n 25n 100p
 let ip = -i(vcmp)
 let in = -i(vcmn)
 let l0 = v(level0)

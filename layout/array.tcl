@@ -13,6 +13,10 @@ set size(xwq1) {1 0.15 1}
 set size(xwq2) {1 0.15 1}
 set size(xwb1) {1 0.15 1}
 set size(xwb2) {1 0.15 1}
+set size(xuq1) {1.3 0.15 1}
+set size(xuq2) {1.3 0.15 1}
+set size(xub1) {1.3 0.15 1}
+set size(xub2) {1.3 0.15 1}
 set size(xcqn) {0.42 0.15 1}
 set size(xcqp) {0.42 0.3 1}
 set size(xcbn) {0.42 0.15 1}
@@ -31,7 +35,7 @@ set track_pitch 0.5
 set rail_pitch 0.6
 set fan_pitch 0.8
 set switch_offset 3.8
-set slice_pitch [expr {2 * ($slot_first + 7 * $slot_pitch) + 3.0}]
+set slice_pitch [expr {2 * ($slot_first + 9 * $slot_pitch) + 3.0}]
 
 set root [pwd]
 file mkdir build/layout
@@ -143,6 +147,12 @@ proc device {kind name w l nf x y mirror args} {
         }
         dict set pins $key $list
     }
+    set wells {}
+    foreach r [mag_rects $def.mag {nwell}] {
+        lassign $r a b c d
+        lappend wells [list [expr {$x + $sign * $a}] [expr {$y + $b}] [expr {$x + $sign * $c}] [expr {$y + $d}]]
+    }
+    dict set pins wells $wells
     return $pins
 }
 
@@ -184,23 +194,27 @@ set latch_plan {
     -1 1 xdpn nfet gp qb vss vss
     -1 2 xcbp pfet qb q vdd vdd
     -1 3 xcbn nfet qb q vss vss
-    -1 4 xwb1 nfet qb d wb vss
-    -1 5 xwb2 nfet wb en vss vss
-    -1 6 xidp pfet db d vdd vdd
-    -1 7 xidn nfet db d vss vss
+    -1 4 xub1 pfet qb d ub vdd
+    -1 5 xub2 pfet ub clk vdd vdd
+    -1 6 xwb1 nfet qb d wb vss
+    -1 7 xwb2 nfet wb en vss vss
+    -1 8 xidp pfet db d vdd vdd
+    -1 9 xidn nfet db d vss vss
      1 0 xdnp pfet gn q vhi vhi
      1 1 xdnn nfet gn q vss vss
      1 2 xcqp pfet q qb vdd vdd
      1 3 xcqn nfet q qb vss vss
-     1 4 xwq1 nfet q db wq vss
-     1 5 xwq2 nfet wq en vss vss
-     1 6 xiep pfet en clk vdd vdd
-     1 7 xien nfet en clk vss vss
+     1 4 xuq1 pfet q db uq vdd
+     1 5 xuq2 pfet uq clk vdd vdd
+     1 6 xwq1 nfet q db wq vss
+     1 7 xwq2 nfet wq en vss vss
+     1 8 xiep pfet en clk vdd vdd
+     1 9 xien nfet en clk vss vss
 }
 set rail_nets {vss vdd vhi}
 
 # tracks above the row: own nets of each half, then the rails
-set sd_slot {qb 0 q 0 db 0 en 0 gp 1 gn 1 wb 1 wq 1}
+set sd_slot {qb 0 q 0 db 0 en 0 gp 1 gn 1 ub 1 uq 1 wb 1 wq 1}
 set rail_slot {vss 0 vdd 1 vhi 2}
 
 # tracks below the row. q and qb swap tracks at the slice centre, so that
@@ -217,7 +231,7 @@ set gate_plan {
 
 # drain tracks to gate tracks at half slots
 #   net side slot
-set cross_plan {qb -1 1.5 q 1 1.5 db -1 5.5 en 1 5.5}
+set cross_plan {qb -1 1.5 q 1 1.5 db -1 7.5 en 1 7.5}
 
 set units {0 1 2 3 4 5 6 7}
 foreach u $units {
@@ -551,6 +565,22 @@ use_track rail,vss $x
 # one n-well for both driver pull-ups, which sit too close for two
 foreach u $units {
     rect nwell [expr {$centre($u) - $slot_first}] -1.62 [expr {$centre($u) + $slot_first}] 1.62
+}
+
+# one n-well for each pair of write pull-ups, for the same reason
+foreach u $units {
+    foreach pair {{xub1 xub2} {xuq1 xuq2}} {
+        set xs {}
+        set ys {}
+        foreach name $pair {
+            foreach well [dict get $latch_pins($u,$name) wells] {
+                lassign $well x1 y1 x2 y2
+                lappend xs $x1 $x2
+                lappend ys $y1 $y2
+            }
+        }
+        rect nwell [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$xs] [tcl::mathfunc::max {*}$ys]
+    }
 }
 
 # latch tracks

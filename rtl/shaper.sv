@@ -3,8 +3,7 @@
 // Circuits and Mismatch-Shaped DACs" (doctoral thesis), chapter 6, figure 6.3.
 
 module shaper #(
-  parameter int N = 8,
-  parameter int STATE_BITS = 2
+  parameter int N = 8
 ) (
   input  logic         clk,
   input  logic         rst_n,
@@ -13,76 +12,95 @@ module shaper #(
   output logic         overflow
 );
 
-  localparam int RANK_BITS = $clog2(N + 1);
-  localparam int WIDE_BITS = STATE_BITS + 2;
-  localparam logic [RANK_BITS-1:0] FULL = RANK_BITS'(N);
+  logic [N-1:0] state;
+  logic [N-1:0] select;
+  logic [N-1:0] state_next;
+  logic [N:0]   ones;
+  logic [N:0]   below [N];
+  logic [N:0]   above [N];
+  logic [N:0]   select_by_level [N];
+  logic [N:0]   state_by_level [N];
 
-  logic [STATE_BITS-1:0] state [N];
-  logic [STATE_BITS-1:0] state_next [N];
-  logic [N-1:0]          select;
-  logic                  too_wide;
-  logic [RANK_BITS-1:0]  target;
+  // with first-order shaping no two selection counts differ by more than one,
+  // so every renormalised state is 0 or 1 and a one-bit state cannot overflow
+  assign overflow = 1'b0;
 
-  // clamp the level to the element count
+  // ones counts as thermometer codes
+  // bit k is set when at least k of the counted states are one
   always_comb begin
-    if ({{RANK_BITS{1'b0}}, level} > {4'b0, FULL})
-      target = FULL;
-    else
-      target = RANK_BITS'(level);
-  end
+    logic [N:0] count;
 
-  // rank by state, ties to the lower index
-  always_comb begin
+    count = (N + 1)'(1);
     for (int i = 0; i < N; i++) begin
-      logic [RANK_BITS-1:0] rank;
-      rank = '0;
-      for (int j = 0; j < N; j++) begin
-        if (state[j] > state[i] || (j < i && state[j] == state[i]))
-          rank = rank + 1'b1;
-      end
-      select[i] = rank < target;
+      below[i] = count;
+      if (state[i])
+        count = (count << 1) | (N + 1)'(1);
+    end
+    ones = count;
+
+    count = (N + 1)'(1);
+    for (int i = N - 1; i >= 0; i--) begin
+      above[i] = count;
+      if (state[i])
+        count = (count << 1) | (N + 1)'(1);
     end
   end
 
-  // integrate and renormalise to a zero minimum
+  // candidates for levels 0 to N
+  // the ones go first and then the zeros, each in index order, so a one ranks
+  // by the ones below it and a zero by its index plus the ones above it. the
+  // next state is s & ~sel up to the ones count and s | ~sel above it, which
+  // keeps the smallest state at zero
   always_comb begin
-    logic signed [WIDE_BITS-1:0] reduced [N];
-    logic signed [WIDE_BITS-1:0] lowest;
-    logic signed [WIDE_BITS-1:0] shifted;
-
-    for (int i = 0; i < N; i++)
-      reduced[i] = $signed({2'b00, state[i]}) - $signed(WIDE_BITS'(select[i]));
-
-    lowest = reduced[0];
-    for (int i = 1; i < N; i++)
-      if (reduced[i] < lowest)
-        lowest = reduced[i];
-
-    too_wide = 1'b0;
     for (int i = 0; i < N; i++) begin
-      shifted = reduced[i] - lowest;
-      if (shifted > $signed(WIDE_BITS'({STATE_BITS{1'b1}}))) begin
-        too_wide = 1'b1;
-        state_next[i] = {STATE_BITS{1'b1}};
-      end else begin
-        state_next[i] = STATE_BITS'(shifted);
-      end
+      select_by_level[i] = state[i] ? ~below[i] : (N + 1)'(~above[i] << i);
+      state_by_level[i] = state[i] ? ~(ones & select_by_level[i])
+                                   : ~(ones | select_by_level[i]);
     end
   end
 
-  // overflow stays set until reset
+  for (genvar i = 0; i < N; i++) begin : element
+    shaper_pick #(.N(N)) pick (
+      .level           (level),
+      .select_by_level (select_by_level[i]),
+      .state_by_level  (state_by_level[i]),
+      .select          (select[i]),
+      .state_next      (state_next[i])
+    );
+  end
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      for (int i = 0; i < N; i++)
-        state[i] <= '0;
-      sel      <= '0;
-      overflow <= 1'b0;
+      state <= '0;
+      sel   <= '0;
     end else begin
-      for (int i = 0; i < N; i++)
-        state[i] <= state_next[i];
-      sel      <= select;
-      overflow <= overflow | too_wide;
+      state <= state_next;
+      sel   <= select;
     end
   end
+
+endmodule
+
+// level arrives 8.75 ns into the 12.5 ns cycle and only this pick may follow
+// it, so the module is kept whole. once flattened, synthesis merges the level
+// compare into the rank logic and the level path grows by several gates
+(* keep_hierarchy *)
+module shaper_pick #(
+  parameter int N = 8
+) (
+  input  logic [3:0] level,
+  input  logic [N:0] select_by_level,
+  input  logic [N:0] state_by_level,
+  output logic       select,
+  output logic       state_next
+);
+
+  localparam int COUNT_BITS = $clog2(N + 1);
+
+  logic [COUNT_BITS-1:0] wanted;
+
+  assign wanted = int'(level) > N ? COUNT_BITS'(N) : COUNT_BITS'(level);
+  assign select = select_by_level[wanted];
+  assign state_next = state_by_level[wanted];
 
 endmodule

@@ -2,7 +2,7 @@ COSIM_DIR := build/cosim
 COSIM_SHAPER_SOURCES := rtl/shaper.sv tb/shaper_cosim.sv
 COSIM_MODULATOR_SOURCES := rtl/shaper.sv tb/modulator.sv tb/modulator_cosim.sv
 
-.PHONY: cosim cosim-clean shaper-check
+.PHONY: cosim cosim-clean shaper-check shaper-equivalence
 cosim: $(COSIM_DIR)/shaper_cosim.so $(COSIM_DIR)/modulator_cosim.so
 
 # vlnggen names its library after the first .v source and writes a bare .so
@@ -27,8 +27,19 @@ $(COSIM_DIR)/modulator_cosim.so: $(COSIM_MODULATOR_SOURCES) tb/cosim.mk
 cosim-clean:
 	rm -rf $(COSIM_DIR)
 
-# random-level check of the shaper against its reference, in Icarus
-shaper-check: rtl/shaper.sv tb/shaper_tb.sv
+# random-level check of the shaper against its reference and of the model it drives, in Icarus
+SHAPER_CHECK_SOURCES := rtl/shaper.sv model/elvane_model.sv tb/shaper_tb.sv
+SHAPER_CHECK_PARAMETERS := tests/cases/model_parameters.txt
+
+shaper-check: $(SHAPER_CHECK_SOURCES) $(SHAPER_CHECK_PARAMETERS)
 	mkdir -p build/logic
-	iverilog -g2012 -o build/logic/shaper_tb.vvp rtl/shaper.sv tb/shaper_tb.sv
-	vvp -n build/logic/shaper_tb.vvp $(SHAPER_CHECK_ARGS)
+	iverilog -g2012 -o build/logic/shaper_tb.vvp $(SHAPER_CHECK_SOURCES)
+	vvp -n build/logic/shaper_tb.vvp +parameters=$(SHAPER_CHECK_PARAMETERS) $(SHAPER_CHECK_ARGS)
+
+# the shaper against its direct one-cycle form, from reset with free level and
+# reset inputs, as a 24-cycle bounded check and an unbounded proof
+SHAPER_EQUIVALENCE_SOURCES := rtl/shaper.sv tb/shaper_reference.sv tb/shaper_equivalence.sv
+
+shaper-equivalence: $(SHAPER_EQUIVALENCE_SOURCES) tb/shaper_equivalence.sby
+	mkdir -p build/equivalence
+	sby -f --prefix build/equivalence/shaper tb/shaper_equivalence.sby

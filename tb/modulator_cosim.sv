@@ -14,7 +14,7 @@ module modulator_cosim (
     .level (level)
   );
 
-  shaper #(.N(8), .STATE_BITS(2)) dut (
+  shaper #(.N(8)) dut (
     .clk      (stimulus[1]),
     .rst_n    (stimulus[0]),
     .level    (level),

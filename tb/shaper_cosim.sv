@@ -7,7 +7,7 @@ module shaper_cosim (
   output logic [7:0] sel
 );
 
-  shaper #(.N(8), .STATE_BITS(2)) dut (
+  shaper #(.N(8)) dut (
     .clk      (stimulus[5]),
     .rst_n    (stimulus[4]),
     .level    (stimulus[3:0]),

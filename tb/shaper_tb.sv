@@ -2,7 +2,9 @@
 
 // The reference selects the least used elements, which is the same rule as
 // the largest states of the shaper because every state equals a common offset
-// less the element's own selection count.
+// less the element's own selection count. The shaper drives the real-number
+// model, whose output must stay within the elements' own errors of the ideal
+// level.
 
 module shaper_tb;
 
@@ -25,12 +27,29 @@ module shaper_tb;
   int          checked = 0;
   int          spread_worst = 0;
 
-  shaper #(.N(N), .STATE_BITS(2)) dut (
+  real         current;
+  logic [N-1:0] applied;
+  int          transitions;
+  logic        valid;
+  real         unit_mean;
+  real         error_bound;
+  real         error_worst = 0.0;
+
+  shaper #(.N(N)) dut (
     .clk      (clk),
     .rst_n    (rst_n),
     .level    (level),
     .sel      (sel),
     .overflow (overflow)
+  );
+
+  elvane_model model (
+    .clk         (clk),
+    .sel         (sel),
+    .current     (current),
+    .applied     (applied),
+    .transitions (transitions),
+    .valid       (valid)
   );
 
   initial begin
@@ -119,12 +138,58 @@ module shaper_tb;
     checked++;
   endtask
 
+  function automatic real magnitude(input real value);
+    return (value < 0.0) ? -value : value;
+  endfunction
+
+  // static spread of the currents plus every element switching at the largest
+  // output swing, taken as 50 mV against the 40 mV of full scale into the load
+  task automatic find_error_bound();
+    real swing;
+    swing = 0.05;
+    unit_mean = 0.0;
+    for (int i = 0; i < N; i++)
+      unit_mean += model.current_a[i] / N;
+    error_bound = 0.0;
+    for (int i = 0; i < N; i++) begin
+      error_bound += magnitude(model.current_a[i] - unit_mean);
+      error_bound += (magnitude(model.q_rise[i]) + magnitude(model.q_fall[i])
+                      + magnitude(model.level_coefficient[i]) * swing) / model.period_s;
+    end
+
+    // a bound of half a level step or more would pass a wrong level
+    if (error_bound >= unit_mean) begin
+      failures++;
+      $display("model error bound %.3e A is not below half a level step", error_bound);
+    end
+  endtask
+
+  task automatic check_output(input logic [3:0] value);
+    int  wanted;
+    real ideal;
+    real error;
+
+    wanted = (int'(value) > N) ? N : int'(value);
+    ideal = (2.0 * wanted - N) * unit_mean;
+    error = magnitude(current - ideal);
+    if (valid && error > error_worst)
+      error_worst = error;
+
+    if (valid !== 1'b1 || applied !== sel || error > error_bound) begin
+      failures++;
+      if (failures <= 10)
+        $display("cycle %0d: level %0d model output %.6e A, ideal %.6e A, valid %b",
+                 checked - 1, value, current, ideal, valid);
+    end
+  endtask
+
   task automatic clear_reference();
     for (int i = 0; i < N; i++)
       used[i] = 0;
   endtask
 
-  // called at a falling edge, which is where every level is applied
+  // levels are applied at or just after a falling edge, and the model
+  // output of each level is read just after the next falling edge
   task automatic run_cycles(input int count);
     logic [3:0] value;
     repeat (count) begin
@@ -137,6 +202,8 @@ module shaper_tb;
       #3;
       check_cycle(value);
       @(negedge clk);
+      #1;
+      check_output(value);
     end
   endtask
 
@@ -151,6 +218,7 @@ module shaper_tb;
     repeat (2) @(negedge clk);
     rst_n = 1'b1;
     clear_reference();
+    find_error_bound();
 
     run_cycles(cycles / 2);
 
@@ -164,6 +232,7 @@ module shaper_tb;
     run_cycles(cycles - cycles / 2);
 
     $display("worst selection count spread %0d", spread_worst);
+    $display("worst model error %.3e A against a bound of %.3e A", error_worst, error_bound);
     $display("checked_cycles = %0d", checked);
     $display("failures = %0d", failures);
     $display("reset_unknowns = %0d", reset_unknowns);

@@ -1,0 +1,23 @@
+flow_dir := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
+
+export DESIGN_NAME = shaper
+export PLATFORM    = sky130hd
+
+export VERILOG_FILES = $(flow_dir)/../rtl/shaper.sv
+export SDC_FILE      = $(flow_dir)/constraint.sdc
+
+# floorplan
+export DIE_AREA  = 0 0 120 120
+export CORE_AREA = 10 10 110 110
+
+# timing corners
+# the slow library is the cold one, because ss cells on this kit are slower at
+# -40 c than at 100 c and the dac is specified down to -40 c
+lib_dir = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+export CORNERS        = slow fast
+export SLOW_LIB_FILES = $(lib_dir)/sky130_fd_sc_hd__ss_n40C_1v60.lib
+export FAST_LIB_FILES = $(lib_dir)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+
+# hold is repaired on global-route parasitics, and the margin covers the
+# change to the extracted ones
+export HOLD_SLACK_MARGIN = 0.1
