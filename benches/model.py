@@ -4,7 +4,7 @@ import numpy as np
 
 from extraction import extract, run_folder, run_record
 
-from elvane.extract import HOLD, PERIOD, level_schedule, settled_levels, working
+from elvane.extract import HOLD, PERIOD, level_schedule, settled_levels
 from elvane.model import run_codes, write_parameters
 from elvane.post import report
 
@@ -28,9 +28,10 @@ def print_elements(elements):
     print(f"current_sigma_pct = {100 * np.std(currents) / np.mean(currents):.4f}")
 
 
-def extracted_parameters(folder):
+def extracted_parameters(folder, figure):
     elements = extract(folder)
     if elements is None:
+        report(figure, None, "the element currents do not add up to within 25% of 400 uA, or a toggle step is off")
         return None, None
     parameters = folder / "parameters.txt"
     write_parameters(parameters, PERIOD, LOAD_OHMS, elements,
@@ -41,10 +42,8 @@ def extracted_parameters(folder):
 
 def main():
     folder = run_folder()
-    reason = "the element currents do not add up to within 25% of 400 uA, or a toggle step is off"
-    elements, parameters = extracted_parameters(folder)
-    if elements is None or not working(np.array([element["current"] for element in elements])):
-        report("level_error_pct", None, reason)
+    elements, parameters = extracted_parameters(folder, "level_error_pct")
+    if elements is None:
         return
 
     # the nine thermometer codes held on the transistors, then on the model
@@ -57,8 +56,7 @@ def main():
     for level, (transistor, modelled) in enumerate(zip(transistors, model)):
         print(f"level{level}_transistor_ua = {transistor * 1e6:.4f}")
         print(f"level{level}_model_ua = {modelled * 1e6:.4f}")
-    error = 100 * np.max(np.abs(model - transistors)) / full_scale
-    report("level_error_pct", error, reason)
+    print(f"level_error_pct = {100 * np.max(np.abs(model - transistors)) / full_scale:.6g}")
 
 
 if __name__ == "__main__":
