@@ -171,6 +171,88 @@ Level coefficient over 10 fC/V with saturated switches
    pull-up trades the switch's margin for the cascode's. The 1.4 um pull-ups
    are kept, and the row stays in ``signoff/pending`` with these figures.
 
+Transition charge set by the slow edge of the latch
+   The first in-band runs of the model on the drawn array missed the limit at
+   every corner: -77.3 and -80.6 dBFS at tt, -72.6 and -72.1 dBFS at ss_cold
+   and -81.3 and -84.0 dBFS at ff_hot. The extracted parameters showed the
+   cause. q_rise + q_fall of single elements spread from -2.2 fC to +3.0 fC in
+   the mismatch samples (0.6 fC to 3.4 fC rms over the eight elements),
+   against 0.03 fC on nominal devices and 0.2 fC rms in the budget, and its
+   mean over the elements is added by every transition. The model rerun on
+   the parameters of tt sample 1 with one part changed at a time gave
+   -77.6 dBFS with q_rise + q_fall set to its mean in every element,
+   -89.8 dBFS with it at zero, -77.6 dBFS with b at zero and -77.4 dBFS with
+   equal currents, so the mean of q_rise + q_fall alone set the figure.
+
+   A large mult on an instance removes its share of the PDK's threshold
+   mismatch and nothing else, which showed where the spread came from (model
+   bench on the schematic at tt, two samples). Without mismatch in the latch
+   the spread fell from about 0.6 fC to 0.25 fC rms, without it in the
+   switches it barely moved, and the sources and cascodes took no part. A
+   10 mV gate offset on one device at a time gave the cross-coupled pfets
+   0.023 fC/mV, the switches 0.043 fC/mV, the driver devices 0.009 fC/mV to
+   0.013 fC/mV and every other latch device less. In that latch the rising
+   one of q and qb was pulled up by a weak cross-coupled pfet (0.42/0.3)
+   alone, so the slow edge, and the driver that it fed, set the moment at
+   which the current moved, and a rise and a fall of one element used
+   opposite halves.
+
+   The attempts, each the in-band bench at tt on the schematic unless noted
+   (two samples, dBFS):
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 60 20 20
+
+      * - Change
+        - sample 1
+        - sample 2
+      * - first latch
+        - -81.2
+        - -86.9
+      * - cross-coupled pfets 1.26/0.45
+        - -81.7
+        - -84.5
+      * - every latch device twice as wide and twice as long
+        - -74.7
+        - -83.3
+      * - switches 20/0.3 (b rose to 13 fC/V)
+        - -82.0
+        - -85.9
+      * - write pull-ups, two 1.3/0.15 pfets in series on each side (kept)
+        - -90.8
+        - -93.7
+      * - write pull-ups of half the width, drawn array
+        - -83.1
+        - -81.9
+      * - write pull-ups of twice the width, drawn array (q_rise + q_fall
+          spread 1.2 fC to 1.3 fC rms, against 0.6 fC to 1.1 fC with the kept
+          width; the model itself was not run)
+        -
+        -
+      * - driver pull-downs 0.84/0.6 with the write pull-ups, ss_cold
+        - -89.6
+        - -93.2
+
+   Larger latch devices slow the edge that they drive in proportion, so the
+   timing error that their mismatch causes does not fall. The write pull-ups
+   drive the rising side as hard as the falling one, and both halves now
+   switch on the same clock edge. The drawn array with them gives the figures
+   of the results table. The driver gates now cross lower (about 1.0 V
+   against 1.35 V at ss_cold), because the pull-down of the falling gate no
+   longer waits for the slow edge, and X dips to 0.44 V in a full-scale step
+   at ss_cold, where the cascode leaves saturation by 51 mV (62 mV at tt and
+   75 mV at ff_hot) for 130 ps to 200 ps. A delayed enable for the pull-ups
+   and slower driver pull-downs
+   (0.42/0.6 and 0.42/1.0) raised X by 20 mV to 50 mV but took the on switch
+   out of saturation at ff_hot and raised b there to 12 fC/V and 14 fC/V, so
+   neither was kept. The charge of the dip is part of the measured charges,
+   and the in-band, charge and settling rows carry it. On the drawn array the
+   in-band error is now -85.6 and -88.9 dBFS at tt, -80.4 and -90.5 dBFS at
+   ss_cold and -86.5 and -87.9 dBFS at ff_hot, and b from the charge bench is
+   12.2, 10.4 and 15.8 fC/V. ss_cold sample 1 misses by 4.6 dB with a mean
+   q_rise + q_fall of 0.51 fC, and the row stays in ``signoff/pending``.
+
 Layout
 ------
 
@@ -201,8 +283,11 @@ Extracted latches slower than the schematic
    at ss_cold and 1.11 ns at ff_hot, against 0.92 ns, 1.19 ns and 0.80 ns on
    the schematic. Removing only the q and qb wiring from a copy of the
    extraction took tt from 1.42 ns to 1.09 ns. Each latch device is drawn
-   with its own guard ring, which sets that wiring. A compact latch with
-   shared diffusion is not drawn yet, and ss_cold misses the 2.0 ns stretch.
+   with its own guard ring, which sets that wiring. Once the latch gained its
+   write pull-ups (see the switch drive section), q and qb are driven hard
+   on both edges, and the drawn array settles in 1.38 ns at tt, 1.77 ns at
+   ss_cold and 1.27 ns at ff_hot, inside the 2.0 ns stretch, with 8.7 fF of
+   wiring on q and on qb.
 
 Transition charge from an unbalanced latch layout
    The first drawn array gave q_sum = 0.76 fC at tt (0.71 fC at ss_cold,
@@ -227,6 +312,15 @@ Transient stalled at a clock edge
    method. It is set for every bench, with Gear integration, and is far below
    the 1 % of 100 uA that the levels are read to.
 
+Bench run time held by the print step
+   ngspice takes the print step as the largest time step when none is given,
+   so the levels and power benches ran at 10 ps steps throughout (115 s and
+   254 s at tt). A 100 ps ceiling gives the same figures (0.01877 % FS against
+   0.01899 % FS, and 0.95676 mW against 0.957 mW) in 22 s and 54 s. The
+   element toggles of the model benches run with a 1 ns ceiling, with which
+   the charge bench read b = 14.171 fC/V and q_sum = -0.0067 fC against
+   14.160 fC/V and -0.0068 fC with its own 50 ps.
+
 Co-simulation library name
    ngspice vlnggen names its library after the first source with a .v suffix
    and writes a bare .so for SystemVerilog sources. Each library is built in
@@ -237,6 +331,23 @@ Reset from time zero in Icarus
    A reset held low from time zero by a declaration gives no falling edge, so
    sel stayed unknown until the first clock. The logic testbench drives rst_n
    from X to 0 at time zero.
+
+Logic
+-----
+
+Shaper too deep for 80 MHz at the slow library
+   The first shaper ranked every element against all others, then selected,
+   reduced, took the minimum and renormalised in one cycle. At
+   ss_n40C_1v60 with the 5 % derate the stock flow gave a setup slack of
+   -6.22 ns, and -4.59 ns between registers alone. With first-order shaping
+   every renormalised state is 0 or 1, so the rank of an element is a count
+   of ones, and the selection and next state for each of the nine levels are
+   formed from the registered state before level arrives. Level then drives
+   a 9-to-1 pick in each element, which is kept as its own module, because a
+   flattened netlist let synthesis merge the level compare back into the rank
+   logic (+0.02 ns against +0.59 ns). A SymbiYosys run shows the new RTL
+   equal to the first one from reset (24-cycle bounded check and an unbounded
+   proof, ``make shaper-equivalence``).
 
 Measurement
 -----------

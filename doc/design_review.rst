@@ -39,15 +39,20 @@ Findings on the plan
      - blocks in-band error
      - the model adds b_i (Vp - Vn) per transition, fitted from toggles against
        two backgrounds.
-     - ``charge_b`` row at every corner, missed and pending at 14 fC/V to
-       20 fC/V on the extracted array; the model's b_i come with the model
-       (pending).
+     - ``charge_b`` row at every corner, missed and pending at 10.4 fC/V to
+       15.8 fC/V on the extracted array. The model and inband benches fit
+       b_i of every element from its toggles against both backgrounds and
+       print them; ``tests/test_extract.py`` recovers a known b_i of either
+       sign from a synthetic record.
    * - 4
      - Only the mean of q_rise + q_fall over the eight elements counts in
        band; the old budget added the random part wrongly.
      - blocks in-band error in some samples
      - budget rebuilt from joint draws of all parts.
-     - ``inband`` row with the model (pending).
+     - ``inband`` row, two mismatch samples at every corner, which the
+       model and inband benches back with the mean and spread of q_rise +
+       q_fall. Five of six runs meet it and ss_cold sample 1 gives
+       -80.4 dBFS, so the row is pending (finding 19).
    * - 5
      - Biasing the op-amp from vbp adds a positive path that costs 6 to 15
        degrees of phase margin.
@@ -167,7 +172,9 @@ Cases from a second check
        loop filter does not expect.
      - the interface timing table of the README states the delay from the
        rising clk edge that samples level and the setup time level needs.
-     - setup time and the flow's input delay come with the flow (pending).
+     - the flow constrains level from 6.25 ns to 8.75 ns after the rising
+       edge, and the README gives its setup time from the flow (3.16 ns at
+       ss_n40C_1v60 with a 5 % derate).
    * - 17
      - Corner benches at the untrimmed code 10000 run ss_cold at 45 uA a unit,
        while the trimmed part carries 13 % more with the least headroom.
@@ -181,3 +188,40 @@ Cases from a second check
      - ``make sweep`` runs the shortest bench of each block at seven
        crossings, each at its own production trim code.
      - the committed sweep table, failures included.
+
+Cases from the drawn array and the model
+----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 30 26
+
+   * - No.
+     - Failing case
+     - Fix
+     - Covered by
+   * - 19
+     - In mismatch, q_rise + q_fall of single elements spread by 0.6 fC to
+       3.4 fC rms, against 0.03 fC on nominal devices and the budget's
+       0.2 fC, because the rising side of each latch was pulled up by a weak
+       cross-coupled pfet alone and a rise and a fall used opposite halves.
+       The in-band error was -72.1 dBFS at worst.
+     - write pull-ups on both sides of every latch, so both halves switch
+       hard on the same edge; the spread is now 0.6 fC to 1.7 fC rms and the
+       worst in-band run -80.4 dBFS, still over the limit.
+     - ``inband`` row (pending); the planted fault ``switch_pair_unequal``,
+       which adds a common part to q_rise + q_fall.
+   * - 20
+     - The shaper ranked all elements in one cycle and missed 80 MHz by
+       6.2 ns at the slow library.
+     - one-bit states, candidates for every level formed from the registered
+       state, and a 9-to-1 pick after level.
+     - ``flow_setup``, ``flow_hold`` and ``flow_route`` rows; the logic bench
+       and ``make shaper-equivalence`` against the first RTL.
+   * - 21
+     - At level 8 the bias chain's noise reaches Ip - In in full, and the
+       .noise estimate is -71.2 dBFS in the fs/64 band at tt, against
+       -84.4 dBFS at level 4.
+     - none yet: no row of the specification holds noise, and the estimate
+       is reported in the datasheet.
+     - ``make datasheet-noise``.

@@ -13,6 +13,7 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from elvane.inband import inband_dbfs  # noqa: E402
 from elvane.linearity import level_pairs  # noqa: E402
 from elvane.noise import BAND_HIGH, read_spectrum  # noqa: E402
 from elvane.settling import step_edges  # noqa: E402
@@ -138,27 +139,50 @@ def error_spectrum(levels, current, sample_rate=SAMPLE_RATE):
     return frequency, per_bin
 
 
-def inband_record(args):
+def run_name(path):
+    return path.parent.name.replace("_sample_", " sample ")
+
+
+def inband_records(args):
     if args.inband_record:
-        return source(args.inband_record)
-    records = [path for name in RECORD_NAMES for path in sorted((args.spec / "inband").glob(f"tt*/{name}"))]
-    if not records:
-        raise MissingInput(f"no tt run folder under {args.spec / 'inband'} holds {' or '.join(RECORD_NAMES)}")
-    return source(records[0])
+        return [source(args.inband_record)]
+    runs = []
+    for folder in sorted((args.spec / "inband").glob("*_sample_*")):
+        record = next((folder / name for name in RECORD_NAMES if (folder / name).is_file()), None)
+        if record is None:
+            continue
+        figure_dbfs = inband_dbfs(*read_record(record))
+        if figure_dbfs is None:
+            raise ValueError(f"{record}: the in-band measurement refuses this record")
+        runs.append((figure_dbfs, record))
+    if not runs:
+        raise MissingInput(f"no run folder under {args.spec / 'inband'} holds {' or '.join(RECORD_NAMES)}")
+
+    # the worst run, and beside it the worst run at tt
+    worst = max(runs, key=lambda run: run[0])
+    chosen = [worst]
+    typical = [run for run in runs if run[1].parent.name.startswith("tt_")]
+    if typical and max(typical, key=lambda run: run[0]) is not worst:
+        chosen.append(max(typical, key=lambda run: run[0]))
+    return [source(record) for _, record in chosen]
 
 
 def plot_inband(args):
-    path = inband_record(args)
-    frequency, per_bin = error_spectrum(*read_record(path))
+    paths = inband_records(args)
 
     figure, axis = plt.subplots(figsize=SIZE)
-    axis.semilogx(frequency[1:] / 1e6, per_bin[1:], lw=0.6, color="tab:blue")
+    for order, (path, colour) in enumerate(zip(paths, ("tab:red", "tab:blue"))):
+        levels, current = read_record(path)
+        frequency, per_bin = error_spectrum(levels, current)
+        figure_dbfs = inband_dbfs(levels, current)
+        label = run_name(path) if figure_dbfs is None else f"{run_name(path)}, {figure_dbfs:.1f} dBFS in band"
+        axis.semilogx(frequency[1:] / 1e6, per_bin[1:], lw=0.5, color=colour, alpha=0.8, label=label, zorder=3 - order)
     axis.axvspan(frequency[2] / 1e6, BAND_HIGH / 1e6, color="tab:orange", alpha=0.15, label="fs/64 band")
     axis.axvline(BAND_HIGH / 1e6, color="tab:orange", lw=1)
     axis.set_xlim(frequency[1] / 1e6, frequency[-1] / 1e6)
     axis.set_xlabel("frequency (MHz)")
     axis.set_ylabel("error (dBFS per bin)")
-    axis.set_title(f"Error from the fitted line, model, {path.parent.name}, Hann window")
+    axis.set_title("Error from the fitted line, model, Hann window")
     axis.legend(fontsize=8, loc="upper left")
     axis.grid(alpha=0.3, which="both")
     save(figure, "inband", args.out)
@@ -270,7 +294,7 @@ def main(argv=None):
     parser.add_argument("--only", help=f"plots to make, with commas between them: {', '.join(PLOTS)}")
     parser.add_argument("--spec", type=Path, default=ROOT / "build/signoff/elvane/spec", help="the sign-off run's spec folder")
     parser.add_argument("--build", type=Path, default=ROOT / "build/datasheet", help="the datasheet's own runs")
-    parser.add_argument("--inband-record", type=Path, help="the model's record, in place of the first tt record of the run")
+    parser.add_argument("--inband-record", type=Path, help="one model record, in place of the worst run and the worst tt run")
     parser.add_argument("--out", type=Path, default=ROOT / "doc/plots")
     args = parser.parse_args(argv)
 

@@ -26,73 +26,94 @@ clk ---------> shaper, kit clock buffer -------------------+
 
 The table gives each figure with the view it was read on: the schematic
 (sch), the extracted array within the schematic of the other blocks (ext), or
-the model, which is not built yet. Every block but the array is simulated as
-its schematic with junction areas and the estimated wire loads of the top
-level. The runs that made the figures are named under the table.
+the real-number model with parameters extracted from the ext view (model).
+Every block but the array is simulated as its schematic with junction areas
+and the estimated wire loads of the top level. The runs that made the figures
+are named under the table.
 
 | Figure | Limit | View | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| full-scale settling to 1 % from the falling clk edge (ns) | at most 3.0 (stretch 2.0) | ext | 1.369 | 2.001 | 1.111 |
-| full-scale settling, same bench (ns) | | sch | 0.924 | 1.190 | 0.799 |
-| node X through the settle steps, lowest and highest (V) | | ext | 0.597, 0.670 | 0.573, 0.641 | 0.600, 0.710 |
-| least saturation margin of the cascode, Vds - vdsat (V) | | ext | 0.055 | 0.072 | 0.010 |
-| least saturation margin of the on switch, Vds - vdsat (V) | | ext | 0.109 | 0.156 | 0.041 |
-| level coefficient b of the transition charge (fC/V) | within +/-10 | ext | 14.2 | 20.2 | 15.4 |
-| level coefficient b, same bench (fC/V) | | sch | 7.1 | 6.7 | 10.4 |
-| q_rise + q_fall common to the elements (fC) | reported | ext | -0.007 | -0.000 | -0.003 |
-| q_rise + q_fall, same bench (fC) | | sch | 0.076 | 0.111 | 0.052 |
+| full-scale settling to 1 % from the falling clk edge (ns) | at most 3.0 (stretch 2.0) | ext | 1.381 | 1.767 | 1.269 |
+| full-scale settling, same bench (ns) | | sch | 0.728 | 1.068 | 0.670 |
+| node X through the settle steps, lowest and highest (V) | | ext | 0.469, 0.683 | 0.438, 0.659 | 0.505, 0.690 |
+| least saturation margin of the cascode through the edges, Vds - vdsat (V) | | ext | -0.062 | -0.051 | -0.075 |
+| least saturation margin of the on switch, Vds - vdsat (V) | | ext | 0.083 | 0.130 | 0.038 |
+| level coefficient b of the transition charge, charge bench (fC/V) | within +/-10 | ext | 12.2 | 10.4 | 15.8 |
+| level coefficient b, same bench (fC/V) | | sch | 7.6 | 6.0 | 10.5 |
+| q_rise + q_fall common to the elements, charge bench (fC) | reported | ext | -0.061 | -0.086 | -0.046 |
+| in-band error, -6 dBFS sine, samples 1 and 2 (dBFS) | at most -85 (stretch -92) | model | -85.6, -88.9 | **-80.4**, -90.5 | -86.5, -87.9 |
+| mean of q_rise + q_fall over the elements, samples 1 and 2 (fC) | | model | 0.227, -0.111 | 0.510, -0.016 | 0.157, -0.114 |
+| spread of q_rise + q_fall over the elements, samples 1 and 2 (fC rms) | | model | 0.60, 1.07 | 0.87, 1.69 | 0.57, 0.91 |
+| model against transistors, worst of the nine settled levels (% FS) | at most 0.25 | model | 0.0014 | 0.0013 | 0.0030 |
+| mean b of the elements, from the toggles, nominal devices (fC/V) | | model | 10.5 | 8.9 | 12.9 |
 | switch-drive supply vhi at DC (V) | | ext | 1.367 | 1.424 | 1.268 |
-| switch-drive loop phase margin (deg) | at least 55 | ext | 70.7 | 90.8 | 66.9 |
-| switch-drive loop unity-gain frequency (MHz) | | ext | 3.36 | 2.86 | 3.29 |
-| switch-drive start-up after a 1 us and a 100 us ramp (us) | at most 10 | ext | 1.04, 0 | 0.96, 0 | 1.00, 0 |
+| switch-drive loop phase margin (deg) | at least 55 | ext | 70.7 | 90.8 | 67.0 |
+| switch-drive loop unity-gain frequency (MHz) | | ext | 3.36 | 2.86 | 3.28 |
+| switch-drive start-up after a 1 us and a 100 us ramp (us) | at most 10 | ext | 1.04, 0 | 0.89, 0 | 0.99, 0 |
 | full-scale error after trim, 27 C, 1.8 V (%) | within +/-2 | ext | -0.27 | +0.35 | +0.18 |
 | production trim code | | ext | 15 | 26 | 4 |
 | full-scale error at code 10000, 27 C, 1.8 V (%) | reported | ext | +1.04 | -11.01 | +18.36 |
-| full scale at the corner's own supply and temperature, 27 C code (uA) | | ext | 398.9 | 409.0 | 400.0 |
 | largest nominal trim step (% of nominal) | at most 1.3 | | 1.299 | 1.299 | 1.299 |
 | largest measured trim step, nominal devices (% of nominal) | at most 1.3 | ext | 1.306 | | |
 | largest measured trim step, 30 mismatch samples, least to greatest (%) | at most 1.3 | ext | 1.313 to 1.662 | | |
-| unit-current mismatch sigma, 30 samples, Vth mismatch only (%) | at most 0.5 | ext | 0.277 | 0.354 | 0.203 |
+| unit-current mismatch sigma, 30 samples, Vth mismatch only (%) | at most 0.5 | ext | 0.232 | | |
 | reference loop phase margin (deg) | at least 55 | ext | 91.7 | 93.7 | 89.9 |
 | reference loop unity-gain frequency (MHz) | | ext | 1.83 | 1.86 | 1.74 |
 | reference current Iref (uA) | | ext | 49.97 | 45.35 | 55.04 |
-| power at 80 MHz, -6 dBFS modulator input (mW) | at most 2.5 | ext | 0.957 | | |
-| nine levels and ramp, worst settled level error (% FS) | at most 0.1 | ext | 0.0190 | 0.0147 | 0.0237 |
-| start-up after a 1 us and a 100 us supply ramp (us) | at most 10 | ext | 1.10, 0 | 1.07, 0 | 1.03, 0 |
-| selection logic, failed cycles of 65536, and unknown bits after reset | 0 | | 0, 0 | | |
-| in-band error on the model (dBFS) | at most -85 | model | not built | | |
-| model against transistors (% FS) | at most 0.25 | model | not built | | |
-| flow slack and routing of the shaper | no negative slack, no violation | | not built | | |
+| power at 80 MHz, -6 dBFS modulator input (mW) | at most 2.5 | ext | 0.983 | | |
+| nine levels and ramp, worst settled level error (% FS) | at most 0.1 | ext | 0.0194 | 0.0152 | 0.0244 |
+| start-up after a 1 us and a 100 us supply ramp (us) | at most 10 | ext | 1.10, 0 | 0.99, 0 | 1.02, 0 |
+| selection logic, failed cycles of 65536, and unknown bits after reset | 0 | RTL | 0, 0 | | |
+| shaper after the stock flow, setup and hold slack at ss_n40C_1v60 and ff_n40C_1v95 with a 5 % derate (ns) | at least 0 | routed | 0.586, 0.370 | | |
+| shaper after the stock flow, routing violations | 0 | routed | 0 | | |
 
-The ext figures come from `signoff run signoff/elvane.toml` at commit 995ccf8
-on 2026-12-20 (signoff 1.6c, SIGNOFF OPEN), which simulates the array from its
-extracted layout and every other block from its schematic. The sch figures
-come from `signoff sim signoff/elvane.toml settle` and `charge` with
-`--schematic` on the same circuit on the same day, where the settle deck's
-probes took the schematic's dotted names. The full scale at each corner's own
-conditions comes from the sweep's `fullscale` bench at the production code.
-The mismatch figures at ss_cold and ff_hot come from `make sweep` (see
-`sweep/results.md`). A start-up of 0 means that full scale was within 1 %
-before the ramp ended. The mismatch figure holds the threshold mismatch of the
-PDK alone, because the PDK models no current-factor mismatch. The level error
-and the charge figures are read on nominal devices. b misses its limit at
-every corner and stands in `signoff/pending`, and the design notes list the
-attempts. The extracted array is slower than its schematic because of the
-wiring inside the latches, so ss_cold misses the 2.0 ns stretch.
+The ext, model, RTL and routed figures come from `signoff run
+signoff/elvane.toml` on the circuits of commit eda5332 on 2026-12-20
+(signoff 1.6c), which simulates the array from its extracted layout and every
+other block from its schematic. That run ended in SIGNOFF FAIL only because
+its pending list still named the rows that it met. The sch figures come from
+the settle and charge benches of the same circuits with the array's schematic
+in place of its layout, where the settle deck's probes took the schematic's
+dotted names. The trim-step and mismatch figures at ss_cold and ff_hot of the
+sweep (`sweep/results.md`) were read on the latch before its write pull-ups.
+A start-up of 0 means that full scale was within 1 % before the ramp ended.
+The mismatch figure holds the threshold mismatch of the PDK alone, because
+the PDK models no current-factor mismatch. The level error and the charge
+figures are read on nominal devices. b misses its limit at every corner and
+stands in `signoff/pending`, and the design notes list the attempts. In the
+edges of a full-scale step the cascode leaves saturation for 130 ps to 200 ps
+at every corner (the negative margins above), and the charge that this moves
+is part of the measured charges.
 
-The drawn array passes `signoff run signoff/array.toml` (SIGNOFF PASS on
-2026-12-20 at commit 995ccf8): no DRC error in KLayout's deck or Magic's rules,
-an LVS match, and the planted layout fault caught by LVS. Its figures are below.
+The model's figures come from the model and inband benches. Each simulates
+the whole DAC with the extracted array at its corner (and, for inband, in its
+mismatch sample): the eight element currents at DC, then every element
+toggled against the other seven at outn and at outp, which gives q_rise,
+q_fall and b of each element by least squares. The model bench compares the
+nine settled levels of the model with those of the transistors with each
+thermometer code held, and the inband bench runs the model in Icarus for
+65536 cycles of the second-order modulator through the shaper. In-band error
+is the power of y - (a + g v) in the fs/64 band, Hann window, with the
+fundamental and three bins on each side left out, against a full-scale sine.
+The in-band row misses in one of the six runs. The mean of q_rise + q_fall
+over the eight elements, which every transition adds, sets it, and its
+spread comes from threshold mismatch in the latches and switch drivers. The
+design notes list the attempts.
+
+The drawn array passes `signoff run signoff/array.toml` (SIGNOFF PASS): no
+DRC error in KLayout's deck or Magic's rules, an LVS match, and the planted
+layout fault caught by LVS. Its figures are below.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| full-scale settling of the array alone, biases from a bench replica (ns), extracted | 1.063 | 1.523 | 0.863 |
+| full-scale settling of the array alone, biases from a bench replica (ns), extracted | 1.033 | 1.140 | 1.085 |
 
 | Extracted figure | Value |
 |---|---|
-| area | 24,571 um2 (309.2 x 79.3 um) |
+| area | 30,673 um2 |
 | wiring capacitance on node X of each unit | 7.4 fF |
-| wiring capacitance on outp and on outn | 82.7 fF each |
+| wiring capacitance on outp and on outn | 95.0 fF each |
+| wiring capacitance on q and on qb of each latch | 8.7 fF |
 | distance of every unit's centroid from the matrix centre | 0.000 um |
 
 ![layout of the array](doc/array_layout.png)
@@ -100,7 +121,8 @@ an LVS match, and the planted layout fault caught by LVS. Its figures are below.
 The measured largest step of the trim law is 1.306 % on nominal devices at tt
 (the MSB step, between codes 15 and 16), over the 1.3 % of the specification,
 and 1.31 % to 1.66 % in every one of 30 mismatch samples. It is listed in
-`signoff/pending`.
+`signoff/pending`. These figures were read before the latch gained its write
+pull-ups, which do not touch the bias path.
 
 ## Ports
 
@@ -113,8 +135,9 @@ and 1.31 % to 1.66 % in every one of 30 mismatch samples. It is listed in
 | trim[4:0] | input | static full-scale trim code, 10000 when untrimmed |
 | outp, outn | output | current outputs that sink from nodes held near 0.9 V |
 
-The shaper has clk, rst_n (asynchronous, active low), level[3:0] and sel[7:0].
-A level above 8 is clamped to 8.
+The shaper has clk, rst_n (asynchronous, active low), level[3:0], sel[7:0] and
+overflow. A level above 8 is clamped to 8. overflow is held at 0, because
+first-order shaping keeps every state at 0 or 1.
 
 ## Interface timing
 
@@ -123,14 +146,17 @@ latches are transparent while clk is low, so the output follows the level
 sampled at a rising edge from the next falling edge on. The loop filter must
 therefore count its excess loop delay from the rising clk edge that samples
 level: half a clock (6.25 ns) plus the settling from the falling edge in the
-results table. A quantizer that decides on the falling edge has the half clock
-before the next rising edge for its decision and the shaper's setup time. That
-setup time, and the input delay that the flow constrains on level, come with
-the flow, which is not built yet.
+results table. A quantizer that decides on the falling edge has the half
+clock before the next rising edge for its decision and the shaper's setup
+time. The flow constrains level to change no sooner than 6.25 ns and no later
+than 8.75 ns after the rising edge, and rst_n must be released in step with
+clk, since the flow does not time it.
 
 | Quantity | Value |
 |---|---|
 | level sampled | rising clk edge |
+| level setup time before the rising edge, ss_n40C_1v60 with a 5 % derate | 3.16 ns |
+| level hold time after the rising edge | none (-0.14 ns) |
 | sel valid after the rising edge | 0.5 ns to 5.5 ns |
 | latch hold after the rising edge | 0.3 ns |
 | output moves | falling clk edge |
@@ -169,15 +195,20 @@ Other targets:
 | `make trim-table` | finds the production trim codes again after a change to the bias |
 | `make sweep` | runs the shortest bench of each block at the crossings of the specification's ranges, full scale over temperature and mismatch at the extreme corners, and writes `sweep/results.md` |
 | `make trim-spread` | runs the trim procedure on 30 mismatch samples and adds the spread to `sweep/results.md` |
+| `make model` | compiles the real-number model's two benches in Icarus into `build/model` |
+| `make flow` | runs the stock OpenROAD flow (sky130hd) on the shaper and prints its slacks and routing violations |
+| `make shaper-equivalence` | proves the shaper equal to its reference RTL from reset with SymbiYosys |
+| `make datasheet-plots` | writes the datasheet's plots in `doc/plots/` from the last sign-off run and the runs below |
+| `make trim-curve`, `make datasheet-noise`, `make power-blocks` | the trim curve, the output noise estimate and the power by block for the datasheet |
 
 The project needs these tools on the machine: `signoff` (the sign-off command),
-ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog, Yosys, Magic,
-Netgen, KLayout, GNU make, Python 3 with venv, and the sky130A PDK under
-`$PDK_ROOT`. `signoff run signoff/elvane.toml` is the sign-off of this project,
+ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog, Yosys,
+OpenROAD-flow-scripts under `$FLOW_HOME`, SymbiYosys, Magic, Netgen, KLayout,
+GNU make, Python 3 with venv, and the sky130A PDK under `$PDK_ROOT`. `signoff run signoff/elvane.toml` is the sign-off of this project,
 and `signoff run signoff/array.toml` signs off the drawn array alone (DRC, LVS,
 extraction and its settling). Only a last line of SIGNOFF PASS is signed off.
-SIGNOFF OPEN means that every failure is on the list in `signoff/pending`, and
-that list also holds every part not built yet.
+SIGNOFF OPEN means that every failure is on the list in `signoff/pending`.
+The datasheet is `doc/datasheet.rst`.
 
 ## Layout of the repository
 
@@ -185,9 +216,11 @@ that list also holds every part not built yet.
 |---|---|
 | circuits/ | one SPICE subcircuit a block, with the reason for each size beside the device |
 | layout/ | the Magic script that draws the array, and the script of its picture |
-| rtl/, tb/ | the shaper, its testbench, the test modulator and the d_cosim wrappers |
-| benches/ | ngspice decks, the trim procedure and the sweep |
-| elvane/ | Python measurement code, with its tests in tests/ |
+| rtl/, tb/ | the shaper, its testbenches, the test modulator, the d_cosim wrappers and the equivalence check |
+| model/ | the real-number model of the DAC |
+| flow/ | the configuration, constraints and script of the stock flow on the shaper |
+| benches/ | ngspice decks, the trim procedure, the model's parameter extraction and the sweep |
+| elvane/ | Python measurement code, the model runner and the in-band measurement, with their tests in tests/ |
 | signoff/ | the configurations, the copied limits file and the pending list |
 | sweep/ | the configuration of the crossings and the table of the last sweep |
-| doc/ | design review, design notes and the picture of the layout |
+| doc/ | datasheet with its plots and their generator, design review, design notes and the picture of the layout |
