@@ -7,7 +7,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from elvane.spice import figures, run_ngspice  # noqa: E402
-from elvane.trim import trim_search  # noqa: E402
+from elvane.trim import MID_CODE, trim_search  # noqa: E402
 
 CIRCUIT = """.include {header}
 .include {netlist}
@@ -85,6 +85,10 @@ def main():
     if not report(result):
         return
     print(f"largest_nominal_step_pct = {result.step_pct:.4f}")
+
+    # the msb step, between codes 15 and 16, is the largest of the binary law
+    below, above = measure(MID_CODE - 1), measure(MID_CODE)
+    print(f"msb_step_pct = {100 * (above - below) / ((above + below) / 2):.4f}")
     listed = table_code(os.environ["SIGNOFF_PROCESS"])
     if listed != result.code:
         raise SystemExit(f"trim code {result.code} found, benches/trim_codes.spice lists {listed}: run make trim-table")

@@ -276,13 +276,13 @@ run.
      - 0.354
      - 0.203
      - ss_cold and ff_hot from the sweep run
-   * - largest trim step, nominal devices (% of nominal)
+   * - MSB trim step, codes 15 to 16, nominal devices (% of nominal)
      - at most 1.3
      - ext
      - 1.306
-     -
-     -
-     - trim-curve run
+     - 1.394
+     - 1.379
+     - trim bench of the sign-off run
    * - largest trim step, 30 mismatch samples, least to greatest (%)
      - at most 1.3
      - ext
@@ -728,8 +728,9 @@ Trim step in mismatch
 
 The nominal step of the trim law, 2/154 = 1.299 %, lies just under the 1.3 %
 of the specification. On nominal devices the measured MSB step, between codes
-15 and 16, is 1.306 % (trim-curve run, ext), a little over the ratio of the
-finger counts. The sweep run trimmed 30 fixed-seed mismatch samples at tt,
+15 and 16, is 1.306 % at tt (trim-curve run, ext), and the trim bench reads
+1.394 % at ss_cold and 1.379 % at ff_hot, because the 32-finger leg and the
+smaller legs do not carry the same current a finger. The sweep run trimmed 30 fixed-seed mismatch samples at tt,
 each from its own 32 measured codes, on the circuits of commit 84ab340,
 before the latch gained its write pull-ups, which do not touch the bias path.
 
@@ -939,9 +940,10 @@ below are not signed off.
        the b row and switch_pair_unequal by the in-band row, and a fault can
        only show as a passing row that fails.
    * - trim step
-     - 1.306 % on nominal devices (trim-curve run) and 1.313 % to 1.662 % in
-       all 30 mismatch samples (sweep run), over 1.3 %. The nominal ratio of
-       1.299 % meets it by design only.
+     - 1.306 %, 1.394 % and 1.379 % at tt, ss_cold and ff_hot on nominal
+       devices, and 1.313 % to 1.662 % in all 30 mismatch samples at tt
+       (sweep run), over 1.3 %. The law's own ratio of 1.299 % leaves no room
+       for the legs' differences.
    * - cascode saturation in the edges
      - No row of the specification holds it. In the edges of a full-scale
        step the cascode leaves saturation by up to 62 mV at tt, 51 mV at

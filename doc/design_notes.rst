@@ -22,6 +22,17 @@ Mirror ratio moved with finger width
    the ratio drifted from corner to corner. Every pfet on vbp is now made of
    fingers of w = 0.5 um, 154 of them in MP0.
 
+Trim step over 1.3 % at every corner
+   The trim law steps by 2/154 = 1.2987 %, 0.0013 % under the limit, and the
+   MSB step between codes 15 and 16 measures 1.306 % at tt, 1.394 % at ss_cold
+   and 1.379 % at ff_hot on nominal devices, because the 32-finger leg and the
+   smaller legs do not carry the same current a finger. Legs built of equal
+   single-finger units with their own switches gave 1.284 % at tt, but their
+   current then followed the corner apart from the 154 fingers of MP0, and the
+   trim procedure ran out of range at ss_cold (code 31) and ff_hot (code 0),
+   so the change was not kept. The ``trim_step`` row stays in
+   ``signoff/pending``.
+
 Mirror ratio moved with drain voltage
    At l = 1 um the lvt pfets run in weak inversion, where drain-induced barrier
    lowering is strong. MP0 sits at Vsd = Vsg (0.56 V at tt) and the legs at

@@ -87,8 +87,9 @@ Findings on the plan
      - binary legs kept; the trim bench prints the largest nominal step and
        the datasheet states that the step is met by design only.
      - trim bench; ``make trim-spread`` measures every step in 30 mismatch
-       samples. The measured MSB step is 1.306 % on nominal devices and over
-       1.3 % in every sample, so ``trim-step`` stands in ``signoff/pending``.
+       samples. The ``trim_step`` row reads the MSB step on nominal devices
+       at every corner (1.306 %, 1.394 % and 1.379 %), and it stands in
+       ``signoff/pending``.
    * - 10
      - Resistor temperature figures used tc1 alone.
      - cosmetic

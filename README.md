@@ -54,7 +54,7 @@ are named under the table.
 | production trim code | | ext | 15 | 26 | 4 |
 | full-scale error at code 10000, 27 C, 1.8 V (%) | reported | ext | +1.04 | -11.01 | +18.36 |
 | largest nominal trim step (% of nominal) | at most 1.3 | | 1.299 | 1.299 | 1.299 |
-| largest measured trim step, nominal devices (% of nominal) | at most 1.3 | ext | 1.306 | | |
+| measured MSB trim step, codes 15 to 16, nominal devices (% of nominal) | at most 1.3 | ext | **1.306** | **1.394** | **1.379** |
 | largest measured trim step, 30 mismatch samples, least to greatest (%) | at most 1.3 | ext | 1.313 to 1.662 | | |
 | unit-current mismatch sigma, 30 samples, Vth mismatch only (%) | at most 0.5 | ext | 0.232 | | |
 | reference loop phase margin (deg) | at least 55 | ext | 91.7 | 93.7 | 89.9 |
@@ -118,11 +118,13 @@ layout fault caught by LVS. Its figures are below.
 
 ![layout of the array](doc/array_layout.png)
 
-The measured largest step of the trim law is 1.306 % on nominal devices at tt
-(the MSB step, between codes 15 and 16), over the 1.3 % of the specification,
-and 1.31 % to 1.66 % in every one of 30 mismatch samples. It is listed in
-`signoff/pending`. These figures were read before the latch gained its write
-pull-ups, which do not touch the bias path.
+The measured MSB step of the trim law, between codes 15 and 16, is 1.306 %
+at tt, 1.394 % at ss_cold and 1.379 % at ff_hot on nominal devices, over the
+1.3 % of the specification, and 1.31 % to 1.66 % in every one of 30 mismatch
+samples at tt (`make trim-spread`, read before the latch gained its write
+pull-ups, which do not touch the bias path). The trim bench prints the
+nominal-device step at every corner for the `trim_step` row, which is listed
+in `signoff/pending`.
 
 ## Ports
 
