@@ -264,6 +264,59 @@ Transition charge set by the slow edge of the latch
    12.2, 10.4 and 15.8 fC/V. ss_cold sample 1 misses by 4.6 dB with a mean
    q_rise + q_fall of 0.51 fC, and the row stays in ``signoff/pending``.
 
+   The extracted netlist numbers its devices in an order that moves with the
+   layout, so the two sign-off samples of one layout are other draws than
+   those of the next, and two samples cannot rank sizes. Sizing variants of
+   the drawn array were therefore compared on the spread of q_rise + q_fall
+   over the elements, pooled over 8 or 16 fixed-seed samples at ss_cold,
+   where it is 1.17 fC rms with the kept sizes (10 of 16 samples at
+   -85 dBFS or better):
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 64 18 18
+
+      * - Change
+        - spread (fC)
+        - samples
+      * - driver pull-ups and pull-downs 1.5 times as wide
+        - 1.02
+        - 16
+      * - drivers twice as wide
+        - 1.19
+        - 8
+      * - drivers larger at the same W/L (pull-ups 1.87/0.2, pull-downs 0.84/0.6)
+        - 1.24
+        - 8
+      * - driver pull-downs 0.84/0.6
+        - 1.09
+        - 8
+      * - write devices twice as wide and long, drivers 1.5 times as wide
+        - 0.93
+        - 16
+      * - as the last, with the clocked pull-ups kept at 1.3/0.15
+        - 1.09
+        - 16
+      * - cross-coupled pair weaker (nfets 0.42/0.3, pfets 0.42/0.6)
+        - 1.25
+        - 8
+      * - switches 12/0.18
+        - 1.30
+        - 8
+
+   None moved the spread by more than a fifth. The variant with larger write
+   devices put a 10 ps spike of over 1 % on the output 1.1 ns after the
+   rising clk edge, from the clocked pull-ups, and wider switches raised b at
+   ff_hot to 24.5 fC/V. On the schematic at ss_cold the spread is 0.53 fC,
+   and removing the mismatch of one group at a time takes 40 % of its power
+   from the drivers, 34 % from the switch pair, 23 % from the cross-coupled
+   pair and 14 % from the write devices. The drawn array's spread is 2.2
+   times the schematic's, from the wiring on q, qb and the switch gates, so
+   a compact latch with shared diffusion is the next step, and the gate
+   offsets of the drivers and switches would still leave about 0.4 fC to
+   0.5 fC. The -85 dBFS limit falls at a mean of about 0.3 fC, which needs a
+   spread near 0.35 fC for every sample to pass.
+
 Layout
 ------
 
