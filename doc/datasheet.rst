@@ -139,7 +139,8 @@ its release must be synchronised to clk.
      - flow constraint, met in the routed shaper, sign-off run
    * - latch hold after the rising edge
      - 0.3 ns
-     - not measured on the current circuits
+     - requirement of the latch, not measured; the flow holds sel for 0.5 ns
+       after the edge
    * - output moves
      - falling clk edge
      - latch circuit
@@ -282,7 +283,7 @@ run.
      - 1.306
      - 1.394
      - 1.379
-     - trim bench of the sign-off run
+     - trim bench, sign-off run of commit d45055c
    * - largest trim step, 30 mismatch samples, least to greatest (%)
      - at most 1.3
      - ext
@@ -967,6 +968,10 @@ Runs
      - ``signoff run signoff/elvane.toml`` on the circuits of commit eda5332
        on 2026-12-20, signoff 1.6c. It ended in SIGNOFF FAIL only because its
        pending list still named four rows that it met.
+   * - sign-off run of commit d45055c
+     - ``signoff run signoff/elvane.toml`` within ``.ci/run`` on a fresh clone
+       of commit d45055c on 2026-12-20, SIGNOFF OPEN. Its circuits are those
+       of eda5332, and its trim bench also reads the MSB trim step.
    * - schematic runs
      - ``signoff sim signoff/elvane.toml settle`` and ``charge`` with
        ``--schematic``, on the circuits of commit eda5332 on 2026-12-20, with

@@ -124,7 +124,8 @@ at tt, 1.394 % at ss_cold and 1.379 % at ff_hot on nominal devices, over the
 samples at tt (`make trim-spread`, read before the latch gained its write
 pull-ups, which do not touch the bias path). The trim bench prints the
 nominal-device step at every corner for the `trim_step` row, which is listed
-in `signoff/pending`.
+in `signoff/pending`. These three figures come from the sign-off run of CI on
+commit d45055c, whose circuits are those of eda5332.
 
 ## Ports
 
