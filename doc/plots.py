@@ -13,6 +13,7 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from elvane import inband  # noqa: E402
 from elvane.inband import inband_dbfs  # noqa: E402
 from elvane.linearity import level_pairs  # noqa: E402
 from elvane.noise import BAND_HIGH, read_spectrum  # noqa: E402
@@ -101,20 +102,7 @@ def plot_levels(args):
 
 
 def read_record(path):
-    lines = Path(path).read_text().splitlines()
-    fields = [line.split() for line in lines]
-    bad = next((number for number, words in enumerate(fields, 1) if len(words) != 2), None)
-    if bad is not None or len(fields) < 2:
-        raise ValueError(f"{path}: every line must read 'level y', line {bad or len(fields) + 1} does not")
-    try:
-        levels = np.array([int(words[0]) for words in fields])
-        current = np.array([float(words[1]) for words in fields])
-    except ValueError as error:
-        raise ValueError(f"{path}: {error}") from None
-    if levels.min() < 0 or levels.max() > 8:
-        raise ValueError(f"{path}: level outside 0 to 8")
-    if not np.all(np.isfinite(current)):
-        raise ValueError(f"{path}: a current is not finite")
+    levels, current = inband.read_record(path)
     if np.unique(levels).size < 2:
         raise ValueError(f"{path}: fewer than two distinct levels")
     return levels, current
@@ -123,11 +111,11 @@ def read_record(path):
 def error_spectrum(levels, current, sample_rate=SAMPLE_RATE):
     """Hann-windowed spectrum of y - (a + g v) in dBFS per bin."""
     levels = np.asarray(levels, dtype=float)
-    gain, offset = np.polyfit(levels, current, 1)
+    offset, gain = inband.fit_levels(levels, current)
     error = current - (offset + gain * levels)
     count = error.size
 
-    window = 0.5 - 0.5 * np.cos(2 * np.pi * np.arange(count) / count)
+    window = inband.hann(count)
     spectrum = np.abs(np.fft.rfft(error * window))
     frequency = np.arange(spectrum.size) * sample_rate / count
 
