@@ -22,16 +22,19 @@ test: setup
 	python -m pytest -q tests
 
 # every bench at the typical corner side by side, then one table of their rows
+# and the rows that missed. It fails when a bench did not run or a row missed
+# that signoff/pending does not list, as the sign-off does.
 typical: all
-	@status=0; pids=""; \
+	@pids=""; \
 	for bench in $(BENCHES); do \
-	    signoff sim signoff/elvane.toml $$bench --corner tt > build/typical.$$bench.log 2>&1 & pids="$$pids $$!"; \
+	    signoff sim signoff/elvane.toml $$bench --corner tt > build/typical.$$bench.log 2>&1 & pids="$$pids $$bench:$$!"; \
 	done; \
-	for pid in $$pids; do wait $$pid || status=1; done; \
+	failed=""; \
+	for entry in $$pids; do wait $${entry#*:} || failed="$$failed $${entry%%:*}"; done; \
 	for bench in $(BENCHES); do cat build/typical.$$bench.log; done; \
 	echo; head -n 2 build/signoff/elvane.sim.settle/spec/table.md; \
 	for bench in $(BENCHES); do tail -n +3 build/signoff/elvane.sim.$$bench/spec/table.md; done; \
-	exit $$status
+	echo; python benches/typical.py $(foreach bench,$(BENCHES),build/typical.$(bench).log) --failed $$failed
 
 signoff: all
 	signoff run signoff/elvane.toml
