@@ -129,7 +129,7 @@ xpn7 nd7 ng7 cx7 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=4
 .control
 set wr_singlescale
 set wr_vecnames
-save v(clk) i(vcmp) i(vcmn) v(vhi) v(outp) v(outn) v(cx0) v(cs0) v(pg0) v(ng0) @m.xpc0.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xpp0.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xpn0.msky130_fd_pr__nfet_01v8_lvt[vdsat] v(cx1) v(cs1) v(pg1) v(ng1) @m.xpc1.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xpp1.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xpn1.msky130_fd_pr__nfet_01v8_lvt[vdsat] v(cx2) v(cs2) v(pg2) v(ng2) @m.xpc2.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xpp2.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xpn2.msky130_fd_pr__nfet_01v8_lvt[vdsat] v(cx3) v(cs3) v(pg3) v(ng3) @m.xpc3.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xpp3.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xpn3.msky130_fd_pr__nfet_01v8_lvt[vdsat] v(cx4) v(cs4) v(pg4) v(ng4) @m.xpc4.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xpp4.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xpn4.msky130_fd_pr__nfet_01v8_lvt[vdsat] v(cx5) v(cs5) v(pg5) v(ng5) @m.xpc5.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xpp5.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xpn5.msky130_fd_pr__nfet_01v8_lvt[vdsat] v(cx6) v(cs6) v(pg6) v(ng6) @m.xpc6.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xpp6.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xpn6.msky130_fd_pr__nfet_01v8_lvt[vdsat] v(cx7) v(cs7) v(pg7) v(ng7) @m.xpc7.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xpp7.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xpn7.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+save v(clk) i(vcmp) i(vcmn) v(vhi) v(outp) v(outn) v(cx0) v(cs0) @m.xpc0.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xpp0.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xpn0.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xpp0.msky130_fd_pr__nfet_01v8_lvt[id] @m.xpn0.msky130_fd_pr__nfet_01v8_lvt[id] v(cx1) v(cs1) @m.xpc1.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xpp1.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xpn1.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xpp1.msky130_fd_pr__nfet_01v8_lvt[id] @m.xpn1.msky130_fd_pr__nfet_01v8_lvt[id] v(cx2) v(cs2) @m.xpc2.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xpp2.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xpn2.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xpp2.msky130_fd_pr__nfet_01v8_lvt[id] @m.xpn2.msky130_fd_pr__nfet_01v8_lvt[id] v(cx3) v(cs3) @m.xpc3.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xpp3.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xpn3.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xpp3.msky130_fd_pr__nfet_01v8_lvt[id] @m.xpn3.msky130_fd_pr__nfet_01v8_lvt[id] v(cx4) v(cs4) @m.xpc4.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xpp4.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xpn4.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xpp4.msky130_fd_pr__nfet_01v8_lvt[id] @m.xpn4.msky130_fd_pr__nfet_01v8_lvt[id] v(cx5) v(cs5) @m.xpc5.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xpp5.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xpn5.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xpp5.msky130_fd_pr__nfet_01v8_lvt[id] @m.xpn5.msky130_fd_pr__nfet_01v8_lvt[id] v(cx6) v(cs6) @m.xpc6.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xpp6.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xpn6.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xpp6.msky130_fd_pr__nfet_01v8_lvt[id] @m.xpn6.msky130_fd_pr__nfet_01v8_lvt[id] v(cx7) v(cs7) @m.xpc7.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xpp7.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xpn7.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xpp7.msky130_fd_pr__nfet_01v8_lvt[id] @m.xpn7.msky130_fd_pr__nfet_01v8_lvt[id]
 tran 10p 75n 20n
 let ip = -i(vcmp)
 let in = -i(vcmn)
@@ -140,50 +140,50 @@ let x0 = v(cx0)
 let cascode_margin0 = v(cx0) - v(cs0) - @m.xpc0.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 let p_margin0 = v(outp) - v(cx0) - @m.xpp0.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 let n_margin0 = v(outn) - v(cx0) - @m.xpn0.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let gp0 = v(pg0)
-let gn0 = v(ng0)
+let p_current0 = @m.xpp0.msky130_fd_pr__nfet_01v8_lvt[id]
+let n_current0 = @m.xpn0.msky130_fd_pr__nfet_01v8_lvt[id]
 let x1 = v(cx1)
 let cascode_margin1 = v(cx1) - v(cs1) - @m.xpc1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 let p_margin1 = v(outp) - v(cx1) - @m.xpp1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 let n_margin1 = v(outn) - v(cx1) - @m.xpn1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let gp1 = v(pg1)
-let gn1 = v(ng1)
+let p_current1 = @m.xpp1.msky130_fd_pr__nfet_01v8_lvt[id]
+let n_current1 = @m.xpn1.msky130_fd_pr__nfet_01v8_lvt[id]
 let x2 = v(cx2)
 let cascode_margin2 = v(cx2) - v(cs2) - @m.xpc2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 let p_margin2 = v(outp) - v(cx2) - @m.xpp2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 let n_margin2 = v(outn) - v(cx2) - @m.xpn2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let gp2 = v(pg2)
-let gn2 = v(ng2)
+let p_current2 = @m.xpp2.msky130_fd_pr__nfet_01v8_lvt[id]
+let n_current2 = @m.xpn2.msky130_fd_pr__nfet_01v8_lvt[id]
 let x3 = v(cx3)
 let cascode_margin3 = v(cx3) - v(cs3) - @m.xpc3.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 let p_margin3 = v(outp) - v(cx3) - @m.xpp3.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 let n_margin3 = v(outn) - v(cx3) - @m.xpn3.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let gp3 = v(pg3)
-let gn3 = v(ng3)
+let p_current3 = @m.xpp3.msky130_fd_pr__nfet_01v8_lvt[id]
+let n_current3 = @m.xpn3.msky130_fd_pr__nfet_01v8_lvt[id]
 let x4 = v(cx4)
 let cascode_margin4 = v(cx4) - v(cs4) - @m.xpc4.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 let p_margin4 = v(outp) - v(cx4) - @m.xpp4.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 let n_margin4 = v(outn) - v(cx4) - @m.xpn4.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let gp4 = v(pg4)
-let gn4 = v(ng4)
+let p_current4 = @m.xpp4.msky130_fd_pr__nfet_01v8_lvt[id]
+let n_current4 = @m.xpn4.msky130_fd_pr__nfet_01v8_lvt[id]
 let x5 = v(cx5)
 let cascode_margin5 = v(cx5) - v(cs5) - @m.xpc5.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 let p_margin5 = v(outp) - v(cx5) - @m.xpp5.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 let n_margin5 = v(outn) - v(cx5) - @m.xpn5.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let gp5 = v(pg5)
-let gn5 = v(ng5)
+let p_current5 = @m.xpp5.msky130_fd_pr__nfet_01v8_lvt[id]
+let n_current5 = @m.xpn5.msky130_fd_pr__nfet_01v8_lvt[id]
 let x6 = v(cx6)
 let cascode_margin6 = v(cx6) - v(cs6) - @m.xpc6.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 let p_margin6 = v(outp) - v(cx6) - @m.xpp6.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 let n_margin6 = v(outn) - v(cx6) - @m.xpn6.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let gp6 = v(pg6)
-let gn6 = v(ng6)
+let p_current6 = @m.xpp6.msky130_fd_pr__nfet_01v8_lvt[id]
+let n_current6 = @m.xpn6.msky130_fd_pr__nfet_01v8_lvt[id]
 let x7 = v(cx7)
 let cascode_margin7 = v(cx7) - v(cs7) - @m.xpc7.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 let p_margin7 = v(outp) - v(cx7) - @m.xpp7.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 let n_margin7 = v(outn) - v(cx7) - @m.xpn7.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let gp7 = v(pg7)
-let gn7 = v(ng7)
-wrdata settle.dat v(clk) ip in vhi outp_v outn_v x0 cascode_margin0 p_margin0 n_margin0 gp0 gn0 x1 cascode_margin1 p_margin1 n_margin1 gp1 gn1 x2 cascode_margin2 p_margin2 n_margin2 gp2 gn2 x3 cascode_margin3 p_margin3 n_margin3 gp3 gn3 x4 cascode_margin4 p_margin4 n_margin4 gp4 gn4 x5 cascode_margin5 p_margin5 n_margin5 gp5 gn5 x6 cascode_margin6 p_margin6 n_margin6 gp6 gn6 x7 cascode_margin7 p_margin7 n_margin7 gp7 gn7
+let p_current7 = @m.xpp7.msky130_fd_pr__nfet_01v8_lvt[id]
+let n_current7 = @m.xpn7.msky130_fd_pr__nfet_01v8_lvt[id]
+wrdata settle.dat v(clk) ip in vhi outp_v outn_v x0 cascode_margin0 p_margin0 n_margin0 p_current0 n_current0 x1 cascode_margin1 p_margin1 n_margin1 p_current1 n_current1 x2 cascode_margin2 p_margin2 n_margin2 p_current2 n_current2 x3 cascode_margin3 p_margin3 n_margin3 p_current3 n_current3 x4 cascode_margin4 p_margin4 n_margin4 p_current4 n_current4 x5 cascode_margin5 p_margin5 n_margin5 p_current5 n_current5 x6 cascode_margin6 p_margin6 n_margin6 p_current6 n_current6 x7 cascode_margin7 p_margin7 n_margin7 p_current7 n_current7
 .endc
 .end

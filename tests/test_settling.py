@@ -71,14 +71,14 @@ def test_settle_figure_missing_column():
 
 
 def switch_nodes(record, lowest, unit):
-    # unit `unit` dips to `lowest` for one sample, every other stays at 0.8 V;
-    # its p switch is on, and its margins dip with it
+    # unit `unit` dips to `lowest` for one sample after the step up, every other
+    # stays at 0.8 V; its p switch carries the current, and its margins dip with it
     flat = np.ones_like(record["time"])
     nodes = {"vhi": 1.35 * flat}
     for index in range(8):
-        nodes |= {f"x{index}": 0.8 * flat, f"gp{index}": 1.35 * flat, f"gn{index}": 0 * flat,
+        nodes |= {f"x{index}": 0.8 * flat, f"p_current{index}": 50e-6 * flat, f"n_current{index}": 0 * flat,
                   f"cascode_margin{index}": 0.09 * flat, f"p_margin{index}": 0.07 * flat, f"n_margin{index}": -0.5 * flat}
-    dip = len(record["time"]) // 15 * 5
+    dip = int(np.searchsorted(record["time"], UP_EDGE + 0.3e-9)) // 5 * 5
     nodes[f"x{unit}"][dip] = lowest
     nodes[f"cascode_margin{unit}"][dip] = lowest - 0.7
     nodes[f"p_margin{unit}"][dip] = 0.02
@@ -94,6 +94,7 @@ def test_settle_post(tmp_path):
     figures = figure_lines(result.stdout)
     assert figures["settle_ns"] == pytest.approx(expected_ns(0.5e-9), rel=5e-3)
     assert figures["x_min_v"] == pytest.approx(0.71)
+    assert figures["x_dip_v"] == pytest.approx(0.09)
     assert figures["cascode_margin_v"] == pytest.approx(0.01)
     assert figures["switch_margin_v"] == pytest.approx(0.02)
 
