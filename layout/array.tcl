@@ -21,10 +21,14 @@ set size(xcqn) {0.42 0.15 1}
 set size(xcqp) {0.42 0.3 1}
 set size(xcbn) {0.42 0.15 1}
 set size(xcbp) {0.42 0.3 1}
-set size(xdpp) {1.4 0.15 1}
+set size(xdpp) {2 0.15 1}
+set size(xdpk) {2.8 0.15 1}
 set size(xdpn) {0.42 0.3 1}
-set size(xdnp) {1.4 0.15 1}
+set size(xdpr) {0.42 1 1}
+set size(xdnp) {2 0.15 1}
+set size(xdnk) {2.8 0.15 1}
 set size(xdnn) {0.42 0.3 1}
+set size(xdnr) {0.42 1 1}
 
 # floor plan, um
 set matrix_pitch_x 8.0
@@ -35,7 +39,7 @@ set track_pitch 0.5
 set rail_pitch 0.6
 set fan_pitch 0.8
 set switch_offset 3.8
-set slice_pitch [expr {2 * ($slot_first + 9 * $slot_pitch) + 3.0}]
+set slice_pitch [expr {2 * ($slot_first + 11.4 * $slot_pitch) + 3.0}]
 
 set root [pwd]
 file mkdir build/layout
@@ -186,40 +190,45 @@ proc use_track {key x} {
     lappend track_x($key) $x
 }
 
-# latch devices, slot 0 next to the slice centre; the left side is the
-# mirror image of the right one
+# latch devices, slot 0 next to the slice centre, with room around the long
+# release nfets; the left side is the mirror image of the right one
 #   side slot name kind drain gate source body
 set latch_plan {
-    -1 0 xdpp pfet gp qb vhi vhi
-    -1 1 xdpn nfet gp qb vss vss
-    -1 2 xcbp pfet qb q vdd vdd
-    -1 3 xcbn nfet qb q vss vss
-    -1 4 xub1 pfet qb d ub vdd
-    -1 5 xub2 pfet ub clk vdd vdd
-    -1 6 xwb1 nfet qb d wb vss
-    -1 7 xwb2 nfet wb en vss vss
-    -1 8 xidp pfet db d vdd vdd
-    -1 9 xidn nfet db d vss vss
-     1 0 xdnp pfet gn q vhi vhi
-     1 1 xdnn nfet gn q vss vss
-     1 2 xcqp pfet q qb vdd vdd
-     1 3 xcqn nfet q qb vss vss
-     1 4 xuq1 pfet q db uq vdd
-     1 5 xuq2 pfet uq clk vdd vdd
-     1 6 xwq1 nfet q db wq vss
-     1 7 xwq2 nfet wq en vss vss
-     1 8 xiep pfet en clk vdd vdd
-     1 9 xien nfet en clk vss vss
+    -1 0    xdpp pfet gp qb vhi vhi
+    -1 1    xdpk pfet gp gn vhi vhi
+    -1 2    xdpn nfet gp qb rp vss
+    -1 3.2  xdpr nfet rp gn vss vss
+    -1 4.4  xcbp pfet qb q vdd vdd
+    -1 5.4  xcbn nfet qb q vss vss
+    -1 6.4  xub1 pfet qb d ub vdd
+    -1 7.4  xub2 pfet ub clk vdd vdd
+    -1 8.4  xwb1 nfet qb d wb vss
+    -1 9.4  xwb2 nfet wb en vss vss
+    -1 10.4 xidp pfet db d vdd vdd
+    -1 11.4 xidn nfet db d vss vss
+     1 0    xdnp pfet gn q vhi vhi
+     1 1    xdnk pfet gn gp vhi vhi
+     1 2    xdnn nfet gn q rn vss
+     1 3.2  xdnr nfet rn gp vss vss
+     1 4.4  xcqp pfet q qb vdd vdd
+     1 5.4  xcqn nfet q qb vss vss
+     1 6.4  xuq1 pfet q db uq vdd
+     1 7.4  xuq2 pfet uq clk vdd vdd
+     1 8.4  xwq1 nfet q db wq vss
+     1 9.4  xwq2 nfet wq en vss vss
+     1 10.4 xiep pfet en clk vdd vdd
+     1 11.4 xien nfet en clk vss vss
 }
 set rail_nets {vss vdd vhi}
 
 # tracks above the row: own nets of each half, then the rails
-set sd_slot {qb 0 q 0 db 0 en 0 gp 1 gn 1 ub 1 uq 1 wb 1 wq 1}
+set sd_slot {qb 0 q 0 db 0 en 0 rp 0 rn 0 gp 1 gn 1 ub 1 uq 1 wb 1 wq 1}
 set rail_slot {vss 0 vdd 1 vhi 2}
 
-# tracks below the row. q and qb swap tracks at the slice centre, so that
-# they stay mirror images, and the clock rail between them keeps their
-# coupling low.
+# tracks below the row. q and qb swap tracks at the slice centre, and so
+# do gp and gn, so that each pair stays mirror images; the clock rail
+# between q and qb keeps their coupling low. A vss shield in slot 6 keeps
+# db, which moves while the latch holds, off the switch gates.
 #   net half slot
 set gate_plan {
     q right 0  q left 2  qb left 0  qb right 2
@@ -227,11 +236,12 @@ set gate_plan {
     en left 3  en right 3
     d left 4  d right 4
     db left 5  db right 5
+    gn left 7  gn right 8  gp right 7  gp left 8
 }
 
 # drain tracks to gate tracks at half slots
 #   net side slot
-set cross_plan {qb -1 1.5 q 1 1.5 db -1 7.5 en 1 7.5}
+set cross_plan {gp -1 0.5 gn 1 0.5 qb -1 3.8 q 1 3.8 db -1 9.9 en 1 9.9}
 
 set units {0 1 2 3 4 5 6 7}
 foreach u $units {
@@ -291,21 +301,23 @@ foreach u $units {
         use_track gate,$u,$half,$net $x
     }
 
-    # twist: q jumps on metal3, qb under the clock rail on metal1
-    set x [expr {$centre($u) + 0.55}]
-    set ya $gate_y(q,right)
-    set yb $gate_y(q,left)
-    via2 $x $ya
-    via2 [expr {$x - 1.1}] $yb
-    hwire metal3 $ya [expr {$x - 1.1}] $x 0.38
-    vwire metal3 [expr {$x - 1.1}] $yb $ya 0.38
-    use_track gate,$u,right,q $x
-    use_track gate,$u,left,q [expr {$x - 1.1}]
-    via1 $centre($u) $gate_y(qb,right)
-    via1 $centre($u) $gate_y(qb,left)
-    vwire metal1 $centre($u) $gate_y(qb,right) $gate_y(qb,left) 0.23
-    use_track gate,$u,right,qb [expr {$centre($u) + 0.1}]
-    use_track gate,$u,left,qb [expr {$centre($u) - 0.1}]
+    # twists: q and gn jump on metal3, qb and gp on metal1
+    foreach {jump stay} {q qb gn gp} {
+        set x [expr {$centre($u) + 0.55}]
+        set ya $gate_y($jump,right)
+        set yb $gate_y($jump,left)
+        via2 $x $ya
+        via2 [expr {$x - 1.1}] $yb
+        hwire metal3 $ya [expr {$x - 1.1}] $x 0.38
+        vwire metal3 [expr {$x - 1.1}] $yb $ya 0.38
+        use_track gate,$u,right,$jump $x
+        use_track gate,$u,left,$jump [expr {$x - 1.1}]
+        via1 $centre($u) $gate_y($stay,right)
+        via1 $centre($u) $gate_y($stay,left)
+        vwire metal1 $centre($u) $gate_y($stay,right) $gate_y($stay,left) 0.23
+        use_track gate,$u,right,$stay [expr {$centre($u) + 0.1}]
+        use_track gate,$u,left,$stay [expr {$centre($u) - 0.1}]
+    }
 
     # en and db run through
     foreach net {en db} {
@@ -562,14 +574,10 @@ via2 $x $bus_y(shield_low)
 via2 $x $bus_y(shield_high)
 use_track rail,vss $x
 
-# one n-well for both driver pull-ups, which sit too close for two
+# one n-well for the driver pull-ups and keepers, and one for each pair of
+# write pull-ups, since neighbouring wells sit too close for two
 foreach u $units {
-    rect nwell [expr {$centre($u) - $slot_first}] -1.62 [expr {$centre($u) + $slot_first}] 1.62
-}
-
-# one n-well for each pair of write pull-ups, for the same reason
-foreach u $units {
-    foreach pair {{xub1 xub2} {xuq1 xuq2}} {
+    foreach pair {{xdpk xdpp xdnp xdnk} {xub1 xub2} {xuq1 xuq2}} {
         set xs {}
         set ys {}
         foreach name $pair {
@@ -597,6 +605,16 @@ foreach net $rail_nets {
     hwire metal2 $sd_y($net) $row_left $row_right 0.4
 }
 hwire metal2 $gate_y(clk,left) $row_left $row_right 0.3
+
+# switch gate shield, tied to the vss rail at the slice edges
+set shield_y [expr {$latch_bottom - 0.6 - 6 * $track_pitch}]
+hwire metal2 $shield_y $row_left $row_right 0.3
+for {set k -3} {$k <= 3} {incr k} {
+    set x [expr {$k * $slice_pitch + 0.2}]
+    via2 $x $shield_y
+    via2 $x $sd_y(vss)
+    vwire metal3 $x $shield_y $sd_y(vss) 0.3
+}
 
 # ports, in the order of the schematic
 set index 0
