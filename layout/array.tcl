@@ -23,12 +23,12 @@ set size(xcbn) {0.42 0.15 1}
 set size(xcbp) {0.42 0.3 1}
 set size(xdpp) {2 0.15 1}
 set size(xdpk) {2.8 0.15 1}
-set size(xdpn) {0.42 0.3 1}
-set size(xdpr) {0.42 1 1}
+set size(xdpn) {0.42 1 1}
+set size(xdpr) {0.42 0.15 1}
 set size(xdnp) {2 0.15 1}
 set size(xdnk) {2.8 0.15 1}
-set size(xdnn) {0.42 0.3 1}
-set size(xdnr) {0.42 1 1}
+set size(xdnn) {0.42 1 1}
+set size(xdnr) {0.42 0.15 1}
 
 # floor plan, um
 set matrix_pitch_x 8.0
@@ -191,13 +191,13 @@ proc use_track {key x} {
 }
 
 # latch devices, slot 0 next to the slice centre, with room around the long
-# release nfets; the left side is the mirror image of the right one
+# driver pull-downs; the left side is the mirror image of the right one
 #   side slot name kind drain gate source body
 set latch_plan {
     -1 0    xdpp pfet gp qb vhi vhi
     -1 1    xdpk pfet gp gn vhi vhi
-    -1 2    xdpn nfet gp qb rp vss
-    -1 3.2  xdpr nfet rp gn vss vss
+    -1 2.2  xdpn nfet gp qb rp vss
+    -1 3.4  xdpr nfet rp gn vss vss
     -1 4.4  xcbp pfet qb q vdd vdd
     -1 5.4  xcbn nfet qb q vss vss
     -1 6.4  xub1 pfet qb d ub vdd
@@ -208,8 +208,8 @@ set latch_plan {
     -1 11.4 xidn nfet db d vss vss
      1 0    xdnp pfet gn q vhi vhi
      1 1    xdnk pfet gn gp vhi vhi
-     1 2    xdnn nfet gn q rn vss
-     1 3.2  xdnr nfet rn gp vss vss
+     1 2.2  xdnn nfet gn q rn vss
+     1 3.4  xdnr nfet rn gp vss vss
      1 4.4  xcqp pfet q qb vdd vdd
      1 5.4  xcqn nfet q qb vss vss
      1 6.4  xuq1 pfet q db uq vdd
@@ -241,7 +241,7 @@ set gate_plan {
 
 # drain tracks to gate tracks at half slots
 #   net side slot
-set cross_plan {gp -1 0.5 gn 1 0.5 qb -1 3.8 q 1 3.8 db -1 9.9 en 1 9.9}
+set cross_plan {gp -1 0.5 gn 1 0.5 qb -1 3.9 q 1 3.9 db -1 9.9 en 1 9.9}
 
 set units {0 1 2 3 4 5 6 7}
 foreach u $units {
