@@ -39,7 +39,7 @@ xcbp qb q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 p
 xdpp gp qb vhi vhi sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ the current moves only once gp nears vhi, so a fast rise sets the settling; wider kicks x up in the edge and takes the on switch toward triode at ff_hot; n-well on vhi
 xdpk gp gn vhi vhi sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 ad=0.81 as=0.81 pd=6.18 ps=6.18 $ keeper, holds gp at vhi against the pull-down and the coupled q edge until gn rises
 xdpn gp qb rp vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, so it loses to the keeper until gn nears vhi; shorter hands over faster, which lowers b but lets x dip
-xdpr rp gn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ releases gp once gn is above an nfet threshold; long here slowed the handover and doubled b
+xdpr rp gn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ releases gp once gn is above an nfet threshold; long here slowed the handover and raised b
 xdnp gn q vhi vhi sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ the mirror image of xdpp
 xdnk gn gp vhi vhi sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 ad=0.81 as=0.81 pd=6.18 ps=6.18 $ the mirror image of xdpk
 xdnn gn q rn vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ the mirror image of xdpn
