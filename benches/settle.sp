@@ -37,9 +37,10 @@ clp outp 0 1p
 cln outn 0 1p
 
 * saturation probes: copies of each unit's cascode and switches, held at the
-* unit's own node voltages by sensing sources, so that their vdsat can be read
-* in the transient without naming devices inside the dut. The unit nodes carry
-* the extracted array's names (xu0_x for xu0/x), since sign-off simulates the layout.
+* unit's own node voltages by sensing sources, so that their vdsat and drain
+* current can be read in the transient without naming devices inside the dut.
+* The unit nodes carry the extracted array's names (xu0_x for xu0/x), since
+* sign-off simulates the layout.
 ecg0 cg0 0 xdut.vbc 0 1
 ecs0 cs0 0 xdut.xarr.xu0_s 0 1
 ecx0 cx0 0 xdut.xarr.xu0_x 0 1
