@@ -25,10 +25,12 @@ rref vrefs vref 1k
 vtrimh trimh 0 {{vdd}}
 {trims}
 xdut vdd 0 vref clk {selects_pins} trim0 trim1 trim2 trim3 trim4 outp outn elvane
+"""
 
+LOADS = """
 * loads, 100 ohm to vcm and 1 pf
-vcmp cmp 0 {{vcm}}
-vcmn cmn 0 {{vcm}}
+vcmp cmp 0 {vcm}
+vcmn cmn 0 {vcm}
 rlp cmp outp 100
 rln cmn outn 100
 clp outp 0 1p
@@ -61,8 +63,9 @@ def trims():
 
 
 def circuit(clock, selects):
-    return CIRCUIT.format(header=environment("SIGNOFF_HEADER"), netlist=environment("SIGNOFF_NETLIST"),
+    text = CIRCUIT.format(header=environment("SIGNOFF_HEADER"), netlist=environment("SIGNOFF_NETLIST"),
                           top=top_level(), clock=clock, selects=selects, trims=trims(), selects_pins=SELECTS)
+    return text + LOADS
 
 
 def dc_deck():
@@ -79,15 +82,18 @@ def dc_deck():
     return "elvane element currents at dc\n" + circuit("rclk 0 clk 100", sources) + "\n".join(control) + "\n"
 
 
-def transient_deck(title, schedule, name):
+def transient_control(schedule, name):
     _, stop = edge_times(schedule)
-    control = TRANSIENT.format(
+    return TRANSIENT.format(
         selects=SELECTS,
         stop=stop * 1e9 + 0.5,
         name=name,
         select_vectors=" ".join(f"v(sel{bit})" for bit in range(ELEMENTS)),
     )
-    return f"{title}\n" + circuit(CLOCK, select_sources(schedule)) + control
+
+
+def transient_deck(title, schedule, name):
+    return f"{title}\n" + circuit(CLOCK, select_sources(schedule)) + transient_control(schedule, name)
 
 
 def run_record(folder, title, schedule, name):
