@@ -32,7 +32,9 @@ rln cmn outn 100
 clp outp 0 1p
 cln outn 0 1p
 
-.tran 10n {ramp_us*1u + 20u} uic
+* the step ceiling grows with the ramp, so a slow ramp is not held to 10 ns steps; 50 ns at
+* the 100 us ramp still places a start-up to a half percent of the 10 us limit
+.tran 10n {ramp_us*1u + 20u} 0 {max(10n, ramp_us*0.5n)} uic
 
 .control
 set wr_singlescale
