@@ -53,8 +53,9 @@ cln outn 0 1p
 .control
 set wr_singlescale
 set wr_vecnames
-* without its own ceiling the step would be held to the 10 ps print step, ten times the run time
-tran 10p 706.25n 25n 100p
+* without its own ceiling the step would be held to the 10 ps print step; the reads fall in
+* settled stretches, where 1 ns gave the inl of a 100 ps ceiling to 1e-4 % fs
+tran 10p 706.25n 25n 1n
 let ip = -i(vcmp)
 let in = -i(vcmn)
 let l0 = v(level0)

@@ -47,8 +47,9 @@ cln outn 0 1p
 .control
 set wr_singlescale
 set wr_vecnames
-* without its own ceiling the step would be held to the 10 ps print step, ten times the run time
-tran 10p 1637.5n 25n 100p
+* without its own ceiling the step would be held to the 10 ps print step; 1 ns read the power
+* of a 100 ps ceiling to 0.03 %
+tran 10p 1637.5n 25n 1n
 let ip = -i(vcmp)
 let in = -i(vcmn)
 let ivdd = -i(vdd)
