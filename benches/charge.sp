@@ -4,7 +4,8 @@ elvane transition charge
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .param vdd=1.8 vcm=0.9 vref=0.4
 .param period=12.5n edge=100p
-.option reltol=1e-5
+* klu runs a fifth faster than sparse on the same matrices
+.option reltol=1e-5 klu
 
 * supplies and reference
 vdd vdd 0 {vdd}
@@ -53,7 +54,9 @@ cln outn 0 1p
 set wr_singlescale
 set wr_vecnames
 save clk outp outn sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 vcmp#branch vcmn#branch
-tran 50p 790n 0 50p
+* with klu, b at tt came within 0.3 % of its value with sparse and a 50 ps ceiling; a 1 ns
+* ceiling moved it by 2 %
+tran 50p 790n 0 250p
 let ip = -i(vcmp)
 let in = -i(vcmn)
 wrdata charge.dat v(clk) ip in v(outp) v(outn) v(sel0) v(sel1) v(sel2) v(sel3) v(sel4) v(sel5) v(sel6) v(sel7)
