@@ -59,8 +59,8 @@ def pwl(times, values):
 def null_deck(schedule, skew):
     shares = [element_share(schedule, element, skew) for element in range(ELEMENTS)]
     times = np.unique(np.concatenate([share[0] for share in shares]))
-    # ngspice stepped over the corners of a pwl current source here, so the currents come from
-    # pwl voltages through transconductances, at 1 V a milliampere to stay clear of vntol
+    # each current is a pwl voltage through the filter and a transconductance, at 1 V a
+    # milliampere so that vntol does not limit the filter's accuracy
     outp = 1e3 * sum(CURRENTS[element] * np.interp(times, *shares[element]) for element in range(ELEMENTS))
     outn = 1e3 * CURRENTS.sum() - outp
     return "\n".join(
