@@ -41,9 +41,13 @@ cln outn 0 1p
 CLOCK = """vclk clks 0 pulse(0 {vdd} 6.2n 0.1n 0.1n 6.15n 12.5n)
 rclk clks clk 100"""
 
-# the simulator's points carry the integral, so a 1 ns ceiling on the step only bounds the
-# quiet stretches; the charge bench read the same b and q_sum with 50 ps and with 1 ns
-TRANSIENT = """.option reltol=1e-5
+# the toggles keep 1e-5, because 3e-5 moved q_rise + q_fall of an element by up to 0.07 fC and
+# b by 10 % at ss_cold, and klu alone moved them by up to 0.03 fC; the held levels are read
+# settled, where 1e-4 gave the level error of 1e-5 to 1e-6 % fs
+TOGGLE_RELTOL = 1e-5
+LEVEL_RELTOL = 1e-4
+
+TRANSIENT = """.option reltol={reltol:g}
 .control
 set wr_singlescale
 set wr_vecnames
@@ -82,9 +86,10 @@ def dc_deck():
     return "elvane element currents at dc\n" + circuit("rclk 0 clk 100", sources) + "\n".join(control) + "\n"
 
 
-def transient_control(schedule, name):
+def transient_control(schedule, name, reltol=TOGGLE_RELTOL):
     _, stop = edge_times(schedule)
     return TRANSIENT.format(
+        reltol=reltol,
         selects=SELECTS,
         stop=stop * 1e9 + 0.5,
         name=name,
@@ -92,12 +97,12 @@ def transient_control(schedule, name):
     )
 
 
-def transient_deck(title, schedule, name):
-    return f"{title}\n" + circuit(CLOCK, select_sources(schedule)) + transient_control(schedule, name)
+def transient_deck(title, schedule, name, reltol):
+    return f"{title}\n" + circuit(CLOCK, select_sources(schedule)) + transient_control(schedule, name, reltol)
 
 
-def run_record(folder, title, schedule, name):
-    run_ngspice(transient_deck(title, schedule, name), folder, name)
+def run_record(folder, title, schedule, name, reltol=TOGGLE_RELTOL):
+    run_ngspice(transient_deck(title, schedule, name, reltol), folder, name)
     return read_wrdata(Path(folder) / f"{name}.dat")
 
 

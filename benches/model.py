@@ -2,7 +2,7 @@ import sys
 
 import numpy as np
 
-from extraction import extract, run_folder, run_record
+from extraction import LEVEL_RELTOL, extract, run_folder, run_record
 
 from elvane.extract import HOLD, PERIOD, level_schedule, settled_levels
 from elvane.model import run_codes, write_parameters
@@ -48,7 +48,7 @@ def main():
 
     # the nine thermometer codes held on the transistors, then on the model
     schedule = level_schedule()
-    record = run_record(folder, "elvane held levels", schedule, "levels")
+    record = run_record(folder, "elvane held levels", schedule, "levels", LEVEL_RELTOL)
     codes, transistors = settled_levels(record, schedule)
     model = run_codes(parameters, folder, codes, HOLD)[:, -1]
 
