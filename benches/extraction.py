@@ -25,10 +25,12 @@ rref vrefs vref 1k
 vtrimh trimh 0 {{vdd}}
 {trims}
 xdut vdd 0 vref clk {selects_pins} trim0 trim1 trim2 trim3 trim4 outp outn elvane
+"""
 
+LOADS = """
 * loads, 100 ohm to vcm and 1 pf
-vcmp cmp 0 {{vcm}}
-vcmn cmn 0 {{vcm}}
+vcmp cmp 0 {vcm}
+vcmn cmn 0 {vcm}
 rlp cmp outp 100
 rln cmn outn 100
 clp outp 0 1p
@@ -39,9 +41,13 @@ cln outn 0 1p
 CLOCK = """vclk clks 0 pulse(0 {vdd} 6.2n 0.1n 0.1n 6.15n 12.5n)
 rclk clks clk 100"""
 
-# the simulator's points carry the integral, so a 1 ns ceiling on the step only bounds the
-# quiet stretches; the charge bench read the same b and q_sum with 50 ps and with 1 ns
-TRANSIENT = """.option reltol=1e-5
+# the toggles keep 1e-5, because 3e-5 moved q_rise + q_fall of an element by up to 0.07 fC and
+# b by 10 % at ss_cold, and klu alone moved them by up to 0.03 fC; the held levels are read
+# settled, where 1e-4 gave the level error of 1e-5 to 1e-6 % fs
+TOGGLE_RELTOL = 1e-5
+LEVEL_RELTOL = 1e-4
+
+TRANSIENT = """.option reltol={reltol:g}
 .control
 set wr_singlescale
 set wr_vecnames
@@ -61,8 +67,9 @@ def trims():
 
 
 def circuit(clock, selects):
-    return CIRCUIT.format(header=environment("SIGNOFF_HEADER"), netlist=environment("SIGNOFF_NETLIST"),
+    text = CIRCUIT.format(header=environment("SIGNOFF_HEADER"), netlist=environment("SIGNOFF_NETLIST"),
                           top=top_level(), clock=clock, selects=selects, trims=trims(), selects_pins=SELECTS)
+    return text + LOADS
 
 
 def dc_deck():
@@ -79,19 +86,23 @@ def dc_deck():
     return "elvane element currents at dc\n" + circuit("rclk 0 clk 100", sources) + "\n".join(control) + "\n"
 
 
-def transient_deck(title, schedule, name):
+def transient_control(schedule, name, reltol=TOGGLE_RELTOL):
     _, stop = edge_times(schedule)
-    control = TRANSIENT.format(
+    return TRANSIENT.format(
+        reltol=reltol,
         selects=SELECTS,
         stop=stop * 1e9 + 0.5,
         name=name,
         select_vectors=" ".join(f"v(sel{bit})" for bit in range(ELEMENTS)),
     )
-    return f"{title}\n" + circuit(CLOCK, select_sources(schedule)) + control
 
 
-def run_record(folder, title, schedule, name):
-    run_ngspice(transient_deck(title, schedule, name), folder, name)
+def transient_deck(title, schedule, name, reltol):
+    return f"{title}\n" + circuit(CLOCK, select_sources(schedule)) + transient_control(schedule, name, reltol)
+
+
+def run_record(folder, title, schedule, name, reltol=TOGGLE_RELTOL):
+    run_ngspice(transient_deck(title, schedule, name, reltol), folder, name)
     return read_wrdata(Path(folder) / f"{name}.dat")
 
 
