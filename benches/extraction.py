@@ -41,13 +41,14 @@ cln outn 0 1p
 CLOCK = """vclk clks 0 pulse(0 {vdd} 6.2n 0.1n 0.1n 6.15n 12.5n)
 rclk clks clk 100"""
 
-# the toggles keep 1e-5, because 3e-5 moved q_rise + q_fall of an element by up to 0.07 fC and
-# b by 10 % at ss_cold, and klu alone moved them by up to 0.03 fC; the held levels are read
-# settled, where 1e-4 gave the level error of 1e-5 to 1e-6 % fs
+# The toggles keep 1e-5, because 3e-5 moved q_rise + q_fall of an element by up to 0.07 fC
+# and b by 10 % at ss_cold. klu moved an element by up to 0.03 fC and the mean over the
+# elements by 0.006 fC at most, no more than 1e-6 against 1e-5 does, and saves a fifth of
+# the time. The held levels are read settled, where 1e-4 gave the level error of 1e-5.
 TOGGLE_RELTOL = 1e-5
 LEVEL_RELTOL = 1e-4
 
-TRANSIENT = """.option reltol={reltol:g}
+TRANSIENT = """.option reltol={reltol:g} klu
 .control
 set wr_singlescale
 set wr_vecnames
