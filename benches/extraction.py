@@ -44,7 +44,8 @@ rclk clks clk 100"""
 # The toggles keep 1e-5, because 3e-5 moved q_rise + q_fall of an element by up to 0.07 fC
 # and b by 10 % at ss_cold. klu moved an element by up to 0.03 fC and the mean over the
 # elements by 0.006 fC at most, no more than 1e-6 against 1e-5 does, and saves a fifth of
-# the time. The held levels are read settled, where 1e-4 gave the level error of 1e-5.
+# the time. The held levels are read settled, where 1e-4 gave the level error of 1e-5
+# within 1e-6 % of full scale.
 TOGGLE_RELTOL = 1e-5
 LEVEL_RELTOL = 1e-4
 
