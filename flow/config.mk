@@ -7,8 +7,8 @@ export VERILOG_FILES = $(flow_dir)/../rtl/shaper.sv
 export SDC_FILE      = $(flow_dir)/constraint.sdc
 
 # floorplan
-export DIE_AREA  = 0 0 120 120
-export CORE_AREA = 10 10 110 110
+export DIE_AREA  = 0 0 220 220
+export CORE_AREA = 10 10 210 210
 
 # timing corners
 # the slow library is the cold one, because ss cells on this kit are slower at
