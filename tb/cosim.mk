@@ -28,7 +28,7 @@ cosim-clean:
 	rm -rf $(COSIM_DIR)
 
 # random-level check of the shaper against its reference and of the model it drives, in Icarus
-SHAPER_CHECK_SOURCES := rtl/shaper.sv model/elvane_model.sv tb/shaper_tb.sv
+SHAPER_CHECK_SOURCES := rtl/shaper.sv tb/shaper_reference.sv model/elvane_model.sv tb/shaper_tb.sv
 SHAPER_CHECK_PARAMETERS := tests/cases/model_parameters.txt
 
 shaper-check: $(SHAPER_CHECK_SOURCES) $(SHAPER_CHECK_PARAMETERS)

@@ -1,46 +1,54 @@
 // First-order vector-quantizer mismatch shaper, H(z) = 1 - z^-1, after the
 // element selection of "Delta-Sigma Modulators Employing Continuous-Time
 // Circuits and Mismatch-Shaped DACs" (doctoral thesis), chapter 6, figure 6.3.
-// direct form, which ranks every element against every other in one cycle. it
-// is too slow for the clock and serves only as the equivalence reference
+// direct form in signed integer arithmetic, which ranks every element against
+// every other in one cycle. it is too slow for the clock and serves only as
+// the reference of the logic bench and the equivalence proof. the widths hold
+// every sum without wrapping, and are no wider, to keep the proof small
 
 module shaper_reference #(
   parameter int N = 8,
-  parameter int STATE_BITS = 2
+  parameter int STATE_BITS = 2,
+  parameter int LIMIT = 15,
+  parameter int COUNT_BITS = 6
 ) (
-  input  logic         clk,
-  input  logic         rst_n,
-  input  logic [3:0]   level,
-  output logic [N-1:0] sel,
-  output logic         overflow
+  input  logic                         clk,
+  input  logic                         rst_n,
+  input  logic [3:0]                   level,
+  output logic [N-1:0]                 sel,
+  output logic                         overflow,
+  output logic [N-1:0][STATE_BITS-1:0] state,
+  output logic [N-1:0][COUNT_BITS-1:0] transition
 );
 
-  localparam int RANK_BITS = $clog2(N + 1);
+  localparam int KEY_BITS = COUNT_BITS + 1;
+  localparam int RANK_BITS = $clog2(N + 1) + 1;
   localparam int WIDE_BITS = STATE_BITS + 2;
-  localparam logic [RANK_BITS-1:0] FULL = RANK_BITS'(N);
 
-  logic [STATE_BITS-1:0] state [N];
-  logic [STATE_BITS-1:0] state_next [N];
-  logic [N-1:0]          select;
-  logic                  too_wide;
-  logic [RANK_BITS-1:0]  target;
+  logic [N-1:0][STATE_BITS-1:0] state_next;
+  logic [N-1:0][COUNT_BITS-1:0] transition_next;
+  logic [N-1:0]                 select;
+  logic                         too_wide;
 
-  // clamp the level to the element count
+  // rank by state, then by the signed count, then by the lower index
   always_comb begin
-    if ({{RANK_BITS{1'b0}}, level} > {4'b0, FULL})
-      target = FULL;
-    else
-      target = RANK_BITS'(level);
-  end
+    logic signed [RANK_BITS-1:0] target;
+    logic signed [RANK_BITS-1:0] rank;
+    logic signed [KEY_BITS-1:0]  key [N];
 
-  // rank by state, ties to the lower index
-  always_comb begin
+    target = (level > N) ? RANK_BITS'(N) : RANK_BITS'(level);
+    for (int i = 0; i < N; i++)
+      key[i] = sel[i] ? KEY_BITS'($signed(transition[i])) : -KEY_BITS'($signed(transition[i]));
+
     for (int i = 0; i < N; i++) begin
-      logic [RANK_BITS-1:0] rank;
-      rank = '0;
+      rank = 0;
       for (int j = 0; j < N; j++) begin
-        if (state[j] > state[i] || (j < i && state[j] == state[i]))
-          rank = rank + 1'b1;
+        if (j != i && state[j] > state[i])
+          rank = rank + 1;
+        else if (j != i && state[j] == state[i] && key[j] > key[i])
+          rank = rank + 1;
+        else if (j != i && state[j] == state[i] && key[j] == key[i] && j < i)
+          rank = rank + 1;
       end
       select[i] = rank < target;
     end
@@ -53,7 +61,7 @@ module shaper_reference #(
     logic signed [WIDE_BITS-1:0] shifted;
 
     for (int i = 0; i < N; i++)
-      reduced[i] = $signed({2'b00, state[i]}) - $signed(WIDE_BITS'(select[i]));
+      reduced[i] = $signed(WIDE_BITS'(state[i])) - $signed(WIDE_BITS'(select[i]));
 
     lowest = reduced[0];
     for (int i = 1; i < N; i++)
@@ -72,18 +80,35 @@ module shaper_reference #(
     end
   end
 
+  // count up on a change and down otherwise, within the limits
+  always_comb begin
+    logic signed [COUNT_BITS:0] count;
+
+    for (int i = 0; i < N; i++) begin
+      if (select[i] != sel[i])
+        count = $signed(transition[i]) + 1;
+      else
+        count = $signed(transition[i]) - 1;
+      if (count > LIMIT)
+        count = LIMIT;
+      if (count < -LIMIT)
+        count = -LIMIT;
+      transition_next[i] = COUNT_BITS'(count);
+    end
+  end
+
   // overflow stays set until reset
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      for (int i = 0; i < N; i++)
-        state[i] <= '0;
-      sel      <= '0;
-      overflow <= 1'b0;
+      state      <= '0;
+      transition <= '0;
+      sel        <= '0;
+      overflow   <= 1'b0;
     end else begin
-      for (int i = 0; i < N; i++)
-        state[i] <= state_next[i];
-      sel      <= select;
-      overflow <= overflow | too_wide;
+      state      <= state_next;
+      transition <= transition_next;
+      sel        <= select;
+      overflow   <= overflow | too_wide;
     end
   end
 

@@ -1,14 +1,15 @@
 `timescale 1ns / 1ps
 
-// The reference selects the least used elements, which is the same rule as
-// the largest states of the shaper because every state equals a common offset
-// less the element's own selection count. The shaper drives the real-number
-// model, whose output must stay within the elements' own errors of the ideal
-// level.
+// The shaper runs beside its direct form, which ranks in integer arithmetic,
+// and both must agree in selects and states. The shaper holds each count as
+// its key, y for an element that is on and -y for one that is off. The shaper drives the
+// real-number model, whose output must stay within the elements' own errors of
+// the ideal level.
 
 module shaper_tb;
 
   localparam int N = 8;
+  localparam int LIMIT = 15;
 
   int cycles = 65536;
   int seed   = 1;
@@ -19,13 +20,22 @@ module shaper_tb;
   logic [N-1:0] sel;
   logic         overflow;
 
+  logic [N-1:0]       sel_reference;
+  logic               overflow_reference;
+  logic [N-1:0][1:0]  state_reference;
+  logic [N-1:0][5:0]  transition_reference;
+
   int unsigned random_state;
   int          used [N];
-  logic [N-1:0] expected;
   int          failures = 0;
   int          reset_unknowns = 0;
   int          checked = 0;
   int          spread_worst = 0;
+  int          transition_low = 0;
+  int          transition_high = 0;
+  longint      toggles = 0;
+  int          toggled_cycles = 0;
+  logic [N-1:0] sel_before;
 
   real         current;
   logic [N-1:0] applied;
@@ -41,6 +51,16 @@ module shaper_tb;
     .level    (level),
     .sel      (sel),
     .overflow (overflow)
+  );
+
+  shaper_reference #(.N(N), .STATE_BITS(2), .LIMIT(LIMIT), .COUNT_BITS(6)) reference (
+    .clk        (clk),
+    .rst_n      (rst_n),
+    .level      (level),
+    .sel        (sel_reference),
+    .overflow   (overflow_reference),
+    .state      (state_reference),
+    .transition (transition_reference)
   );
 
   elvane_model model (
@@ -73,45 +93,41 @@ module shaper_tb;
     return 4'((draw >> 4) % 9);
   endfunction
 
-  function automatic logic [N-1:0] reference_select(input logic [3:0] value);
-    logic [N-1:0] chosen;
-    int           wanted;
-    chosen = '0;
-    wanted = (int'(value) > N) ? N : int'(value);
-    for (int k = 0; k < wanted; k++) begin
-      int best;
-      best = -1;
-      for (int i = 0; i < N; i++)
-        if (!chosen[i] && (best < 0 || used[i] < used[best]))
-          best = i;
-      chosen[best] = 1'b1;
-    end
-    return chosen;
-  endfunction
-
   task automatic count_unknowns(input string when);
     int found;
     found = 0;
-    for (int i = 0; i < N; i++)
-      if ($isunknown(sel[i]))
+    for (int i = 0; i < N; i++) begin
+      if ($isunknown(sel[i]) || $isunknown(dut.state[i]) || $isunknown(dut.key[i]))
         found++;
+    end
     if ($isunknown(overflow))
       found++;
     if (found != 0 || sel !== '0 || overflow !== 1'b0)
       $display("reset %s: sel %b overflow %b", when, sel, overflow);
     reset_unknowns += found;
-    if (sel !== '0 || overflow !== 1'b0)
+    if (sel !== '0 || overflow !== 1'b0 || dut.state !== '0)
       failures++;
+    for (int i = 0; i < N; i++)
+      if (dut.key[i] !== '0)
+        failures++;
+  endtask
+
+  task automatic report_failure(input string message);
+    failures++;
+    if (failures <= 10)
+      $display("cycle %0d: %s", checked, message);
   endtask
 
   task automatic check_cycle(input logic [3:0] value);
     int wanted;
-    int ones;
     int lowest;
     int highest;
+    int count;
+    int held;
 
     wanted = (int'(value) > N) ? N : int'(value);
-    ones = $countones(sel);
+    for (int i = 0; i < N; i++)
+      used[i] += sel[i];
     lowest = used[0];
     highest = used[0];
     for (int i = 1; i < N; i++) begin
@@ -123,18 +139,31 @@ module shaper_tb;
     if (highest - lowest > spread_worst)
       spread_worst = highest - lowest;
 
-    if (sel !== expected || ones != wanted || highest - lowest > 1 || overflow !== 1'b0) begin
-      failures++;
-      if (failures <= 10)
-        $display("cycle %0d: level %0d sel %b expected %b spread %0d overflow %b",
-                 checked, value, sel, expected, highest - lowest, overflow);
+    if (sel !== sel_reference || $countones(sel) != wanted)
+      report_failure($sformatf("level %0d sel %b, direct form %b", value, sel, sel_reference));
+    if (highest - lowest > 1)
+      report_failure($sformatf("selection counts spread by %0d", highest - lowest));
+    if (overflow !== 1'b0 || overflow_reference !== 1'b0)
+      report_failure($sformatf("overflow %b, direct form %b", overflow, overflow_reference));
+
+    for (int i = 0; i < N; i++) begin
+      count = int'($signed(transition_reference[i]));
+      held = sel[i] ? int'(dut.key[i]) : -int'(dut.key[i]);
+      if ($isunknown(dut.state[i]) || state_reference[i] > 1)
+        report_failure($sformatf("state %0d is %b, direct form %0d", i, dut.state[i], state_reference[i]));
+      else if (state_reference[i] != {1'b0, dut.state[i]})
+        report_failure($sformatf("state %0d is %b, direct form %0d", i, dut.state[i], state_reference[i]));
+      if ($isunknown(dut.key[i]) || held < -LIMIT || held > LIMIT || count != held)
+        report_failure($sformatf("count %0d is %0d, direct form %0d", i, held, count));
+      if (count == -LIMIT)
+        transition_low++;
+      if (count == LIMIT)
+        transition_high++;
     end
-    for (int i = 0; i < N; i++)
-      if (dut.state[i] > 1) begin
-        failures++;
-        if (failures <= 10)
-          $display("cycle %0d: state %0d is %0d", checked, i, dut.state[i]);
-      end
+
+    toggles += $countones(sel ^ sel_before);
+    toggled_cycles++;
+    sel_before = sel;
     checked++;
   endtask
 
@@ -183,27 +212,48 @@ module shaper_tb;
     end
   endtask
 
-  task automatic clear_reference();
+  task automatic clear_counts();
     for (int i = 0; i < N; i++)
       used[i] = 0;
+    sel_before = '0;
   endtask
 
   // levels are applied at or just after a falling edge, and the model
   // output of each level is read just after the next falling edge
+  task automatic run_level(input logic [3:0] value);
+    level = value;
+    @(posedge clk);
+    #3;
+    check_cycle(value);
+    @(negedge clk);
+    #1;
+    check_output(value);
+  endtask
+
   task automatic run_cycles(input int count);
-    logic [3:0] value;
-    repeat (count) begin
-      value = pick_level();
-      level = value;
-      @(posedge clk);
-      expected = reference_select(value);
-      for (int i = 0; i < N; i++)
-        used[i] += expected[i];
-      #3;
-      check_cycle(value);
-      @(negedge clk);
-      #1;
-      check_output(value);
+    repeat (count)
+      run_level(pick_level());
+  endtask
+
+  // a long rest at level 0 saturates every count at -15. the next level 1
+  // moves one element, and at level 7 that element must then rank behind the
+  // elements of its state that rested, which a wrapped -(-16) would reverse
+  task automatic run_rest();
+    repeat (20)
+      run_level(4'd0);
+    run_level(4'd1);
+    run_level(4'd7);
+  endtask
+
+  // levels 8 to 15 hold every element on, and levels 0 and 8 in turn move
+  // every element in every cycle, so the counts sit at both limits
+  task automatic run_limits();
+    repeat (64) begin
+      run_level(4'(8 + next_random() % 8));
+    end
+    repeat (40) begin
+      run_level(4'd0);
+      run_level(4'(8 + next_random() % 8));
     end
   endtask
 
@@ -217,21 +267,33 @@ module shaper_tb;
     #1 count_unknowns("at start");
     repeat (2) @(negedge clk);
     rst_n = 1'b1;
-    clear_reference();
+    clear_counts();
     find_error_bound();
 
-    run_cycles(cycles / 2);
+    run_rest();
+    run_limits();
+    for (int part = 0; part < 8; part++) begin
+      run_cycles(cycles / 16);
+      run_rest();
+      run_limits();
+    end
 
     // asynchronous reset in mid run, released on a falling edge
     #2 rst_n = 1'b0;
     #1 count_unknowns("in run");
     @(negedge clk);
     rst_n = 1'b1;
-    clear_reference();
+    clear_counts();
 
-    run_cycles(cycles - cycles / 2);
+    for (int part = 0; part < 8; part++) begin
+      run_cycles(cycles / 16);
+      run_rest();
+    end
+    run_cycles(cycles - 16 * (cycles / 16));
 
     $display("worst selection count spread %0d", spread_worst);
+    $display("counts checked at -%0d: %0d, at +%0d: %0d", LIMIT, transition_low, LIMIT, transition_high);
+    $display("mean transitions a cycle %.4f", real'(toggles) / toggled_cycles);
     $display("worst model error %.3e A against a bound of %.3e A", error_worst, error_bound);
     $display("checked_cycles = %0d", checked);
     $display("failures = %0d", failures);
