@@ -15,9 +15,10 @@ def main():
         return
 
     # the model in this corner and sample, driven by the modulator and the shaper
-    levels, currents = run_inband(parameters, folder)
+    levels, currents, transitions = run_inband(parameters, folder)
     report("inband_dbfs", inband_dbfs(levels, currents),
            "the fitted step is not within 25% of 100 uA a level, or the record holds too few levels")
+    report("transitions_per_cycle", transitions, "the simulation printed no count")
 
 
 if __name__ == "__main__":

@@ -11,6 +11,7 @@ from elvane.inband import read_record
 ROOT = Path(__file__).resolve().parents[1]
 ELEMENTS = 8
 INBAND_SOURCES = ("rtl/shaper.sv", "tb/modulator.sv", "model/elvane_model.sv", "tb/inband_tb.sv")
+INDEX_TIES_SOURCES = ("tb/shaper_index_ties.sv", "tb/modulator.sv", "model/elvane_model.sv", "tb/inband_tb.sv")
 CODES_SOURCES = ("model/elvane_model.sv", "tb/model_codes_tb.sv")
 RUN_SECONDS = 600
 
@@ -162,14 +163,16 @@ def model_output(selects, elements, period, load):
     return output
 
 
-def simulate(top, sources, folder, plusargs):
+def simulate(top, sources, folder, plusargs, defines=()):
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     program = folder / f"{top}.vvp"
     program.unlink(missing_ok=True)
 
     compile_run = subprocess.run(
-        ["iverilog", "-g2012", "-s", top, "-o", str(program)] + [str(ROOT / source) for source in sources],
+        ["iverilog", "-g2012", "-s", top, "-o", str(program)]
+        + [f"-D{define}" for define in defines]
+        + [str(ROOT / source) for source in sources],
         capture_output=True,
         text=True,
         timeout=RUN_SECONDS,
@@ -194,23 +197,38 @@ def simulate(top, sources, folder, plusargs):
     return output
 
 
-def run_inband(parameters_path, folder, cycles=65536):
+def printed_figure(output, name):
+    values = re.findall(rf"^{re.escape(name)} = (.*)$", output, re.MULTILINE)
+    if len(values) != 1:
+        raise ValueError(f"the output holds {len(values)} lines of {name}, exactly one is needed")
+    if not NUMBER.fullmatch(values[0].strip()):
+        raise ValueError(f"{name} {values[0]!r} is not a number")
+    return float(values[0])
+
+
+def run_inband(parameters_path, folder, cycles=65536, amplitude=None, index_ties=False):
     folder = Path(folder).resolve()
     record = folder / "inband.txt"
     record.unlink(missing_ok=True)
-    simulate(
-        "inband_tb",
-        INBAND_SOURCES,
-        folder,
-        [f"+parameters={Path(parameters_path).resolve()}", f"+record={record}", f"+cycles={int(cycles)}"],
-    )
+    plusargs = [f"+parameters={Path(parameters_path).resolve()}", f"+record={record}", f"+cycles={int(cycles)}"]
+    if amplitude is not None:
+        if not 0 < amplitude <= ELEMENTS / 2:
+            raise ValueError(f"amplitude {amplitude} is not above 0 and at most {ELEMENTS / 2} levels")
+        plusargs.append(f"+amplitude={float(amplitude):.9g}")
+    if index_ties:
+        output = simulate("inband_tb", INDEX_TIES_SOURCES, folder, plusargs, ["SHAPER=shaper_index_ties"])
+    else:
+        output = simulate("inband_tb", INBAND_SOURCES, folder, plusargs)
     try:
         levels, currents = read_record(record)
+        transitions = printed_figure(output, "transitions_per_cycle")
     except ValueError as error:
-        raise RuntimeError(f"the in-band record is unusable: {error}") from error
+        raise RuntimeError(f"the in-band run is unusable: {error}") from error
     if levels.size != cycles:
         raise RuntimeError(f"the in-band record holds {levels.size} cycles, {cycles} were run")
-    return levels, currents
+    if not 0 <= transitions <= ELEMENTS:
+        raise RuntimeError(f"{transitions} transitions a cycle is not 0 to {ELEMENTS}")
+    return levels, currents, transitions
 
 
 def run_codes(parameters_path, folder, codes, hold):

@@ -2,7 +2,11 @@
 
 // Every line of the record holds the level that the shaper sampled at a
 // rising edge and the model's output over the cycle that the next falling edge
-// starts.
+// starts. SHAPER names another selection module of the same ports.
+
+`ifndef SHAPER
+`define SHAPER shaper
+`endif
 
 module inband_tb;
 
@@ -28,7 +32,7 @@ module inband_tb;
     .level (level)
   );
 
-  shaper #(.N(8)) dut (
+  `SHAPER #(.N(8)) dut (
     .clk      (clk),
     .rst_n    (rst_n),
     .level    (level),

@@ -1,5 +1,7 @@
-// Error feedback gives NTF (1 - z^-1)^2. The -6 dBFS tone runs 331 cycles in
-// 65536 samples (404 kHz at 80 MHz), coherent and inside fs/64.
+// Error feedback gives NTF (1 - z^-1)^2. The tone runs 331 cycles in 65536
+// samples (404 kHz at 80 MHz), coherent and inside fs/64. Its amplitude is
+// AMPLITUDE levels (-6 dBFS of the 4 levels of full scale) unless a plusarg
+// +amplitude= gives another.
 
 module modulator #(
   parameter int  PERIOD = 65536,
@@ -17,6 +19,10 @@ module modulator #(
   int  phase;
   real error_1;
   real error_2;
+  real amplitude = AMPLITUDE;
+
+  initial
+    void'($value$plusargs("amplitude=%f", amplitude));
 
   function automatic int quantize(real value);
     real rounded;
@@ -40,7 +46,7 @@ module modulator #(
       int  chosen;
 
       // phase wraps exactly so the tone stays coherent
-      input_value = CENTRE + AMPLITUDE * $sin(TWO_PI * CYCLES * phase / PERIOD);
+      input_value = CENTRE + amplitude * $sin(TWO_PI * CYCLES * phase / PERIOD);
       wanted = input_value - 2.0 * error_1 + error_2;
       chosen = quantize(wanted);
 

@@ -10,6 +10,7 @@ from elvane.model import (
     CODES_SOURCES,
     Element,
     model_output,
+    printed_figure,
     read_parameters,
     run_codes,
     run_inband,
@@ -190,7 +191,7 @@ def test_bad_code_requests_fail(tmp_path, codes, hold):
 def test_inband_record_follows_the_modulator(tmp_path):
     path = tmp_path / "parameters.txt"
     write_parameters(path, PERIOD, LOAD, uniform())
-    levels, currents = run_inband(path, tmp_path / "run", SHORT)
+    levels, currents, _ = run_inband(path, tmp_path / "run", SHORT)
 
     # the first recorded level is the one the modulator chose at phase WARM_UP - 1
     expected = modulator_levels(WARM_UP + SHORT)[WARM_UP - 1 :][:SHORT]
@@ -212,7 +213,7 @@ def test_inband_moves_with_b_and_charge(tmp_path):
         folder = tmp_path / name.replace(" ", "_")
         folder.mkdir()
         write_parameters(folder / "parameters.txt", PERIOD, LOAD, elements)
-        figures[name] = inband_dbfs(*run_inband(folder / "parameters.txt", folder, SHORT))
+        figures[name] = inband_dbfs(*run_inband(folder / "parameters.txt", folder, SHORT)[:2])
 
     assert figures["ideal"] < -200
     assert figures["ideal"] < figures["b 10"] < figures["b 40"]
@@ -229,7 +230,7 @@ def test_sign_of_b_does_not_hide_error(tmp_path):
         folder = tmp_path / f"b{b:+.0e}"
         folder.mkdir()
         write_parameters(folder / "parameters.txt", PERIOD, LOAD, uniform(b=b))
-        figures.append(inband_dbfs(*run_inband(folder / "parameters.txt", folder, SHORT)))
+        figures.append(inband_dbfs(*run_inband(folder / "parameters.txt", folder, SHORT)[:2]))
     assert figures[0] == pytest.approx(figures[1], abs=0.5)
     assert min(figures) > -100
 
@@ -250,10 +251,68 @@ def test_error_line_fails_with_a_clean_exit(tmp_path):
 def test_record_of_the_wrong_length_fails(tmp_path, monkeypatch):
     path = tmp_path / "parameters.txt"
     write_parameters(path, PERIOD, LOAD, uniform())
-    levels, _ = run_inband(path, tmp_path / "run", 64 * 16)
+    levels, *_ = run_inband(path, tmp_path / "run", 64 * 16)
 
     # a record one line short of the cycles run
     monkeypatch.setattr(model, "read_record", lambda record: tuple(column[:-1] for column in read_record(record)))
     with pytest.raises(RuntimeError, match="cycles"):
         run_inband(path, tmp_path / "again", 64 * 16)
     assert levels.size == 64 * 16
+
+
+def test_printed_figure_is_read():
+    output = "recorded_cycles = 4096\ntransitions_per_cycle = 4.0123\n"
+    assert printed_figure(output, "transitions_per_cycle") == 4.0123
+    assert printed_figure(output, "recorded_cycles") == 4096
+
+
+@pytest.mark.parametrize(
+    "output",
+    [
+        "recorded_cycles = 4096\n",
+        "transitions_per_cycle = nan\n",
+        "transitions_per_cycle = 4.0x\n",
+        "transitions_per_cycle = \n",
+        "transitions_per_cycle = 4.0\ntransitions_per_cycle = 4.0\n",
+    ],
+)
+def test_missing_or_garbled_figure_fails(output):
+    with pytest.raises(ValueError):
+        printed_figure(output, "transitions_per_cycle")
+
+
+def test_transitions_match_the_charge(tmp_path):
+    # 1 fC on every rise and fall and ideal currents otherwise, so the mean
+    # excess charge a cycle counts the transitions
+    path = tmp_path / "parameters.txt"
+    write_parameters(path, PERIOD, LOAD, uniform(q_rise=1e-15, q_fall=1e-15))
+    levels, currents, transitions = run_inband(path, tmp_path / "run", SHORT)
+    counted = np.mean((currents - (2 * levels - 8) * UNIT) * PERIOD / 1e-15)
+    assert transitions == pytest.approx(counted, abs=1e-3)
+
+    # the transition tie-break holds the count near half the elements
+    assert transitions == pytest.approx(4.0, abs=0.25)
+
+
+def tone_amplitude(levels):
+    # least-squares fit at the modulator's tone, whose shaped error lies far above it
+    phase = 2 * np.pi * 331 * (np.arange(levels.size) + WARM_UP - 1) / 65536
+    design = np.column_stack([np.ones(levels.size), np.sin(phase), np.cos(phase)])
+    (_, sine, cosine), *_ = np.linalg.lstsq(design, levels.astype(float), rcond=None)
+    return float(np.hypot(sine, cosine))
+
+
+@pytest.mark.parametrize("amplitude, expected", [(None, 2.0), (1.0, 1.0), (3.0, 3.0)])
+def test_amplitude_reaches_the_modulator(tmp_path, amplitude, expected):
+    path = tmp_path / "parameters.txt"
+    write_parameters(path, PERIOD, LOAD, uniform())
+    levels, *_ = run_inband(path, tmp_path / "run", SHORT, amplitude=amplitude)
+    assert tone_amplitude(levels) == pytest.approx(expected, rel=0.03)
+
+
+@pytest.mark.parametrize("amplitude", [0.0, -1.0, 4.5])
+def test_bad_amplitude_fails(tmp_path, amplitude):
+    path = tmp_path / "parameters.txt"
+    write_parameters(path, PERIOD, LOAD, uniform())
+    with pytest.raises(ValueError):
+        run_inband(path, tmp_path / "run", SHORT, amplitude=amplitude)
