@@ -1,7 +1,7 @@
 DATASHEET_DIR := build/datasheet
 TRIM_CURVE_RUN := $(DATASHEET_DIR)/trim_curve/spec/trim_spread/tt
 
-.PHONY: datasheet-plots trim-curve power-blocks datasheet-noise
+.PHONY: datasheet-plots trim-curve power-blocks datasheet-noise inband-curve
 
 # the plots of doc/datasheet.rst from the sign-off run in build/signoff/elvane and
 # the runs below; PLOTS=settle,levels makes a subset
@@ -37,3 +37,11 @@ power-blocks: setup cosim layout
 	    $(DATASHEET_DIR)/power_blocks/spec/power_blocks/tt*/post.log > $(DATASHEET_DIR)/power_blocks.tmp
 	mv $(DATASHEET_DIR)/power_blocks.tmp $(DATASHEET_DIR)/power_blocks.md
 	cat $(DATASHEET_DIR)/power_blocks.md
+
+# in-band error of the model against input level, with the transition tie-break
+# and with index ties, on the element parameters of in-band runs
+INBAND_CURVE_TT ?= build/signoff/elvane/spec/inband/tt_sample_1/parameters.txt
+INBAND_CURVE_SS_COLD ?= build/signoff/elvane/spec/inband/ss_cold_sample_1/parameters.txt
+
+inband-curve: setup
+	python doc/inband_curve.py tt=$(INBAND_CURVE_TT) ss_cold=$(INBAND_CURVE_SS_COLD)
