@@ -45,7 +45,8 @@ module shaper_equivalence (
     logic               agree;
     logic signed [5:0]  count;
 
-    agree = sel == sel_reference && overflow == overflow_reference;
+    // the smallest state is zero, so not every state is one
+    agree = sel == sel_reference && overflow == overflow_reference && dut.state != '1;
     for (int i = 0; i < N; i++) begin
       count = sel[i] ? 6'(dut.key[i]) : -6'(dut.key[i]);
       agree &= state_reference[i] == {1'b0, dut.state[i]};
