@@ -65,6 +65,7 @@ module inband_tb;
     longint toggles;
 
     void'($value$plusargs("cycles=%d", cycles));
+    void'($value$plusargs("amplitude=%f", source.amplitude));
     if (cycles < 1)
       $fatal(1, "inband_tb: +cycles=%0d is not positive", cycles);
     if (!$value$plusargs("record=%s", path))

@@ -1,7 +1,7 @@
 // Error feedback gives NTF (1 - z^-1)^2. The tone runs 331 cycles in 65536
 // samples (404 kHz at 80 MHz), coherent and inside fs/64. Its amplitude is
-// AMPLITUDE levels (-6 dBFS of the 4 levels of full scale) unless a plusarg
-// +amplitude= gives another.
+// AMPLITUDE levels (-6 dBFS of the 4 levels of full scale) unless a testbench
+// sets amplitude at time zero.
 
 module modulator #(
   parameter int  PERIOD = 65536,
@@ -20,9 +20,6 @@ module modulator #(
   real error_1;
   real error_2;
   real amplitude = AMPLITUDE;
-
-  initial
-    void'($value$plusargs("amplitude=%f", amplitude));
 
   function automatic int quantize(real value);
     real rounded;
