@@ -24,8 +24,6 @@ module shaper #(
   // and +15, so the key never needs -16
   logic [N-1:0]               state;
   logic signed [KEY_BITS-1:0] key [N];
-  logic [N-1:0]               ahead [N];
-  logic [N:0]                 ones_reach;
   logic [N:0][WIDTH-1:0]      candidate [N];
   logic [N-1:0]               select;
   logic [N-1:0]               state_next;
@@ -35,52 +33,62 @@ module shaper #(
   // so every renormalised state is 0 or 1 and a one-bit state cannot overflow
   assign overflow = 1'b0;
 
+  // pairs of a round of the sorting network below, by the lower bit
+  function automatic logic [N-1:0] pair_starts(input int parity);
+    for (int k = 0; k < N; k++)
+      pair_starts[k] = k % 2 == parity && k + 1 < N;
+  endfunction
+
+  localparam logic [N-1:0] EVEN_PAIRS = pair_starts(0);
+  localparam logic [N-1:0] ODD_PAIRS = pair_starts(1);
+
   // sort a column of ones to the top, so that bit k is set when more than k
   // of the bits are set. an odd-even transposition network needs only and
-  // and or gates, far faster than an adder tree at the slow corner
+  // and or gates, far faster than an adder tree at the slow corner. each
+  // round orders all of its pairs at once, which a simulator runs far faster
+  // than pair by pair
   function automatic logic [N-1:0] thermometer(input logic [N-1:0] bits);
     logic [N-1:0] sorted;
-    logic         upper;
+    logic [N-1:0] pairs;
+    logic [N-1:0] lower;
+    logic [N-1:0] upper;
     sorted = bits;
     for (int round = 0; round < N; round++) begin
-      for (int k = round % 2; k + 1 < N; k += 2) begin
-        upper = sorted[k] | sorted[k + 1];
-        sorted[k + 1] = sorted[k] & sorted[k + 1];
-        sorted[k] = upper;
-      end
+      pairs = round % 2 == 1 ? ODD_PAIRS : EVEN_PAIRS;
+      lower = sorted & pairs;
+      upper = (sorted >> 1) & pairs;
+      sorted = (sorted & ~(pairs | pairs << 1)) | lower | upper | (lower & upper) << 1;
     end
     thermometer = sorted;
   endfunction
 
-  // rank
+  // rank and candidates for levels 0 to N
   // element j goes ahead of i on a larger state, then on a larger key, then
   // on the lower index. state and key compare as one unsigned word, and each
-  // pair is compared once
+  // pair is compared once. each candidate holds the select, the next state and
+  // the next key. the next state is s & ~sel up to the ones count and s | ~sel
+  // above it, which keeps the smallest state at zero. the block reads only
+  // registers and keeps its partial results local, so a simulator evaluates
+  // it once a cycle
   always_comb begin
     logic [KEY_BITS:0] word [N];
+    logic [N-1:0]      ahead [N];
+    logic [N:0]        ones_reach;
 
     for (int i = 0; i < N; i++)
       word[i] = {state[i], ~key[i][KEY_BITS-1], key[i][KEY_BITS-2:0]};
 
     for (int i = 0; i < N; i++) begin
       ahead[i][i] = 1'b0;
-      for (int j = 0; j < N; j++) begin
-        if (j < i) begin
-          ahead[i][j] = word[j] >= word[i];
-          ahead[j][i] = !ahead[i][j];
-        end
+      for (int j = 0; j < i; j++) begin
+        ahead[i][j] = word[j] >= word[i];
+        ahead[j][i] = !ahead[i][j];
       end
     end
-  end
 
-  // bit v is set when at least v states are one
-  assign ones_reach = {thermometer(state), 1'b1};
+    // bit v is set when at least v states are one
+    ones_reach = {thermometer(state), 1'b1};
 
-  // candidates for levels 0 to N
-  // each holds the select, the next state and the next key. the next state is
-  // s & ~sel up to the ones count and s | ~sel above it, which keeps the
-  // smallest state at zero
-  always_comb begin
     for (int i = 0; i < N; i++) begin
       logic signed [KEY_BITS-1:0] rise;
       logic signed [KEY_BITS-1:0] fall;

@@ -10,6 +10,7 @@ module shaper_tb;
 
   localparam int N = 8;
   localparam int LIMIT = 15;
+  localparam int STOP_FAILURES = 1000;
 
   int cycles = 65536;
   int seed   = 1;
@@ -118,6 +119,26 @@ module shaper_tb;
       $display("cycle %0d: %s", checked, message);
   endtask
 
+  task automatic finish_run();
+    $display("worst selection count spread %0d", spread_worst);
+    $display("counts checked at -%0d: %0d, at +%0d: %0d", LIMIT, transition_low, LIMIT, transition_high);
+    $display("mean transitions a cycle %.4f", real'(toggles) / toggled_cycles);
+    $display("worst model error %.3e A against a bound of %.3e A", error_worst, error_bound);
+    $display("checked_cycles = %0d", checked);
+    $display("failures = %0d", failures);
+    $display("reset_unknowns = %0d", reset_unknowns);
+    $finish;
+  endtask
+
+  // a broken rule fails in nearly every cycle, so the run stops early once
+  // the count says enough, and checked_cycles then falls short as well
+  task automatic stop_on_failures();
+    if (failures >= STOP_FAILURES) begin
+      $display("stopped after %0d failures", failures);
+      finish_run();
+    end
+  endtask
+
   task automatic check_cycle(input logic [3:0] value);
     int wanted;
     int lowest;
@@ -165,6 +186,7 @@ module shaper_tb;
     toggled_cycles++;
     sel_before = sel;
     checked++;
+    stop_on_failures();
   endtask
 
   function automatic real magnitude(input real value);
@@ -291,14 +313,7 @@ module shaper_tb;
     end
     run_cycles(cycles - 16 * (cycles / 16));
 
-    $display("worst selection count spread %0d", spread_worst);
-    $display("counts checked at -%0d: %0d, at +%0d: %0d", LIMIT, transition_low, LIMIT, transition_high);
-    $display("mean transitions a cycle %.4f", real'(toggles) / toggled_cycles);
-    $display("worst model error %.3e A against a bound of %.3e A", error_worst, error_bound);
-    $display("checked_cycles = %0d", checked);
-    $display("failures = %0d", failures);
-    $display("reset_unknowns = %0d", reset_unknowns);
-    $finish;
+    finish_run();
   end
 
 endmodule
