@@ -11,9 +11,12 @@ five-bit trim carries the current to the units, and cross-coupled retiming
 latches switch every element on the falling clock edge. Each latch has write
 pull-ups as well as write pull-downs, so both of its outputs switch hard on
 the same edge. The latch drivers swing the switch gates to vhi, a supply that
-a replica of the unit column holds so that the on switch stays saturated. A
-first-order vector-quantizer mismatch shaper in SystemVerilog chooses the
-elements.
+a replica of the unit column holds so that the on switch stays saturated, and
+they make before they break: the falling gate is held at vhi until the rising
+one is close to vhi, so one switch always conducts. A first-order
+vector-quantizer mismatch shaper in SystemVerilog chooses the elements. Among
+elements of equal state it ranks by a count of their transitions, so every
+element changes about every second cycle whatever the signal.
 
 .. code-block:: text
 
@@ -129,10 +132,10 @@ its release must be synchronised to clk.
      - shaper RTL
    * - level setup time before the rising clk edge, ss_n40C_1v60 with a
        5 % derate
-     - 3.16 ns
+     - 3.50 ns
      - routed, sign-off run
    * - level hold time after the rising clk edge
-     - none (-0.14 ns)
+     - 0.02 ns
      - routed, sign-off run
    * - sel valid after the rising edge
      - 0.5 ns to 5.5 ns

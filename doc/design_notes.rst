@@ -317,6 +317,118 @@ Transition charge set by the slow edge of the latch
    0.5 fC. The -85 dBFS limit falls at a mean of about 0.3 fC, which needs a
    spread near 0.35 fC for every sample to pass.
 
+Both switches off in every edge
+   Once the latch gained its write pull-ups, both of its outputs switched hard
+   on the same edge, and on the drawn array the switch gates of a full-scale
+   step crossed at 0.91 V at tt (vhi 1.36 V), 1.07 V at ss_cold (1.41 V) and
+   0.78 V at ff_hot (1.26 V). Both switches were then off for about 100 ps,
+   X fell 149 mV to 161 mV below its settled value and the cascode left
+   saturation, against the specification's high crossing that keeps one
+   switch on. Each driver now breaks only after the other has made: the
+   pull-down of a gate runs through a release nfet gated by the other gate,
+   and a keeper pfet on vhi, gated by the other gate too, holds the falling
+   gate high until the rising one is within a pfet threshold of vhi. The
+   pull-ups wait for nothing, so the gate that should be high follows vhi up
+   at power-on. The settle bench on the extracted array, before and after:
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 28 12 12 12 12 12 12
+
+      * - Figure
+        - tt before
+        - tt after
+        - ss_cold before
+        - ss_cold after
+        - ff_hot before
+        - ff_hot after
+      * - x_dip_v (V, at most 0.05)
+        - 0.161
+        - 0.043
+        - 0.156
+        - 0.042
+        - 0.149
+        - 0.036
+      * - cascode_margin_v (V, at least 0)
+        - -0.062
+        - 0.036
+        - -0.051
+        - 0.046
+        - -0.075
+        - 0.014
+      * - switch_margin_v (V, at least 0)
+        - 0.083
+        - 0.058
+        - 0.130
+        - 0.093
+        - 0.038
+        - 0.024
+      * - x_min_v (V)
+        - 0.469
+        - 0.578
+        - 0.438
+        - 0.545
+        - 0.505
+        - 0.605
+      * - settle_ns (ns)
+        - 1.381
+        - 1.665
+        - 1.767
+        - 2.148
+        - 1.269
+        - 1.457
+
+   The way there, each step measured on one unit and its latch on the
+   schematic unless marked:
+
+   - A release nfet alone raised the crossing from 0.67 V to 1.18 V at tt,
+     but X still dipped about 100 mV, because the release came with the
+     rising gate near 0.5 V, and the waiting gate floated and was kicked 85 mV
+     above vhi by the q edge, which put the switch into triode at ff_hot.
+   - A keeper alone, 0.84 um to 1.4 um wide, lost to the 0.42/0.3 pull-down
+     and left the crossing at 0.67 V.
+   - Pull-ups of 1.4 um dipped X by 63 mV at ff_hot, and pull-ups of 2.8 um by
+     16 mV but lifted X by 73 mV in the overlap, which took the switch margin
+     at ff_hot to 9.7 mV on the extracted array. 2 um was kept.
+   - A short logic pull-down with a long 0.42/1 release nfet gave the most
+     margin on the extracted array (dip 25 mV, 34 mV and 24 mV), but its
+     hand-over took 0.8 ns, settling rose to 1.78 ns, 2.18 ns and 1.77 ns
+     and b to 25.9 fC/V at tt. The long device now sits in the logic
+     pull-down, with a minimum release nfet, which hands over faster.
+
+   The settling stretch of 2.0 ns is now missed at ss_cold (2.148 ns) and
+   met at tt and ff_hot, and the 3.0 ns row is met at every corner.
+
+Level coefficient doubled by the overlap
+   The plan expected the make-before-break drivers to keep b near its value
+   before, and the measurement disagrees. With the new drivers the charge
+   bench on the extracted array gives b = 21.7 fC/V at tt, 19.2 fC/V at
+   ss_cold and 27.5 fC/V at ff_hot, against 12.2, 10.4 and 15.8 fC/V with the
+   crossing that let both switches go off, and 10.9 fC/V on the schematic at
+   tt. Both switches now conduct in saturation for about 0.5 ns of each edge
+   (the hand-over takes 0.55 ns from 10 % to 99 % at ff_hot, against 0.2 ns
+   before), and the 0.15 um switches split the current by Vp - Vn through
+   drain-induced barrier lowering. A faster hand-over (logic pull-down
+   0.42/0.6) brought b back near its earlier value on the schematic but
+   dipped X by 63 mV, so x_dip_v and b trade against each other in this
+   driver. The extracted b is twice the schematic's, so the gate wiring,
+   which lengthens the overlap, counts as much as the circuit. Switches with
+   less barrier lowering (0.25 um long) are the next step and were not
+   tried. charge_b stays in signoff/pending. With the transition tie-break
+   in the shaper, b no longer follows the signal to first order, and the
+   in-band row is met (see Logic).
+
+Common transition charge from the drawn drivers
+   q_rise + q_fall common to the elements is +0.064 fC on the schematic at tt
+   and -0.131 fC, -0.206 fC and -0.078 fC on the extracted array (charge
+   bench), and the model bench reads a mean of -0.325 fC at tt. The extracted
+   gp and gn loads match within 0.035 fF, but the couplings from q to gn and
+   from qb to gp differ by 0.05 fF (0.464 fF against 0.410 fF), and the
+   ratioed hand-over of keeper against pull-down is sensitive to it. The
+   cause was not isolated further. With the transition tie-break every
+   element changes about every second cycle whatever the signal, so the
+   common part no longer becomes in-band error.
+
 Layout
 ------
 
@@ -363,6 +475,18 @@ Transition charge from an unbalanced latch layout
    and the outputs lie between equal vss shields. q_sum is now below 0.01 fC
    at every corner.
 
+Output bump from the new gate tracks
+   The first drawing of the make-before-break drivers settled in 20 ns at
+   ss_cold and ff_hot. The new gp and gn tracks ran beside db with about
+   0.95 fF of coupling, and db moves whenever d changes while the latch
+   holds, which put a 13 uA bump, over 1 % of the step, on the output. A vss
+   shield between them takes the coupling to 0.15 fF.
+
+Short through a well over a guard ring
+   LVS found vdd shorted to vss when a long nfet of the drivers sat 2.4 um
+   from a pfet, because the pfet's n-well overlapped the nfet's guard ring.
+   The long devices are now given 1.2 slots of room.
+
 Simulation
 ----------
 
@@ -396,6 +520,23 @@ Reset from time zero in Icarus
    sel stayed unknown until the first clock. The logic testbench drives rst_n
    from X to 0 at time zero.
 
+Sign-off run time on a slow machine
+   On a machine several times slower than the one the benches were first
+   timed on, a whole CI run took 47 minutes on 8 cores and 203 CPU-minutes.
+   The extraction's toggle transient holds reltol = 1e-5, because 3e-5 moved
+   q_rise + q_fall of an element by up to 0.07 fC and the mean over the
+   elements by 0.04 fC at ss_cold. It now runs on klu, which saves a fifth
+   of its time and moved an element by at most 0.03 fC and the mean by
+   0.006 fC, no more than 1e-6 against 1e-5 does. The model bench's held
+   levels are read settled and run at 1e-4. The charge bench runs on klu
+   with a 250 ps step ceiling (q_sum -0.0626 fC and b 12.278 fC/V against
+   -0.0606 fC and 12.244 fC/V with 50 ps, 41 % less time), the power and
+   levels benches with a 1 ns ceiling, and the start-up bench with a ceiling
+   of half a thousandth of its ramp, at least 10 ns. A null test runs the
+   extraction's own transient and charge code on ideal symmetric element
+   steps into the bench's loads and reads q_rise + q_fall within 0.0001 fC,
+   and a step skewed by 2 ps within 0.001 fC of its known charge.
+
 Logic
 -----
 
@@ -411,7 +552,48 @@ Shaper too deep for 80 MHz at the slow library
    flattened netlist let synthesis merge the level compare back into the rank
    logic (+0.02 ns against +0.59 ns). A SymbiYosys run shows the new RTL
    equal to the first one from reset (24-cycle bounded check and an unbounded
-   proof, ``make shaper-equivalence``).
+   proof, ``make shaper-equivalence``). That proof now holds against the
+   direct form of the transition tie-break below.
+
+Transition count followed the signal
+   With ties to the lower index, the number of elements that change in a
+   cycle followed the signal, and the mean of q_rise + q_fall over the
+   elements became in-band error: -80.4 dBFS at ss_cold sample 1, where that
+   mean was 0.51 fC. Equal states are now ranked by a transition count y that
+   rises in a cycle where an element changes and falls in one where it does
+   not, saturating at -15 and +15. An element that was on ranks by +y and
+   one that was off by -y, then by the lower index, so every element changes
+   about every second cycle and the logic bench counts 4.02 transitions a
+   cycle on random levels.
+
+Shaper logic over the floorplan and the clock
+   The first cut of the tie-break did not fit the 100 um by 100 um core
+   (utilisation 181 %), and the floorplan is now 220 um by 220 um. With y
+   registered, the path between registers missed by 3.07 ns at
+   ss_n40C_1v60, through the negation, a comparator, an adder-tree count of
+   the elements ahead and the pick. Each element now holds its key (y while
+   on, -y while off), state and key compare as one 6-bit word, and the count
+   is an odd-even transposition network of and and or gates, which left the
+   level path as the worst one. The pick now carries seven bits to 56
+   nine-way multiplexers, so the setup time of level rose from 3.16 ns to
+   3.50 ns.
+
+Proof of the tie-break
+   k-induction first failed on a state with every x at one, which cannot be
+   reached because the smallest state is zero, and the property now says so.
+   abc pdr was still at frame 4 to 7 after 10 to 13 minutes, so the proof is
+   k-induction in one step (about two minutes). The bounded check grows by
+   minutes a step past five cycles, so it stops at six.
+
+Shaper ten times slower in Icarus
+   The sorting networks of the new shaper, written bit pair by bit pair, made
+   Icarus take 2.3 s for 8192 cycles of the in-band testbench before and
+   40 s after, and the logic bench 6.5 minutes. Each round of the network
+   now orders all of its pairs with whole-vector and and or, and the ranks
+   and candidates come from one block that reads only registers: 11.6 s for
+   the same 8192 cycles, with the same record. The logic bench stops once a
+   broken rule has failed a thousand checks, so its planted faults end in
+   seconds.
 
 Measurement
 -----------

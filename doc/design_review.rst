@@ -226,3 +226,62 @@ Cases from the drawn array and the model
      - none yet: no row of the specification holds noise, and the estimate
        is reported in the datasheet.
      - ``make datasheet-noise``.
+
+Cases from the review of the drawn design
+-----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 30 26
+
+   * - No.
+     - Failing case
+     - Fix
+     - Covered by
+   * - 22
+     - With ties to the lower index the count of transitions follows the
+       signal, so the mean of q_rise + q_fall over the elements becomes
+       in-band error: -80.4 dBFS at ss_cold sample 1, where that mean is
+       0.51 fC.
+     - equal states rank by a saturating transition count, so every element
+       changes about every second cycle and the count stays near four.
+     - ``inband`` row at every corner and sample; the logic bench's checks of
+       the rule against its direct form; the planted faults
+       ``shaper_ties_high`` and ``shaper_off_key_sign``.
+   * - 23
+     - On the drawn array the switch gates cross far below vhi, both switches
+       go off for about 100 ps, X falls 149 mV to 161 mV and the cascode
+       leaves saturation by 51 mV to 75 mV.
+     - make-before-break drivers: the falling gate is held at vhi until the
+       rising gate is within a pfet threshold of vhi.
+     - project rows ``x_dip`` (at most 0.05 V) and ``cascode_margin`` (at
+       least 0 V) at every corner.
+   * - 24
+     - Trim cells sized with the mismatch constant of pfet_01v8, while that
+       of pfet_01v8_lvt is about twice as large.
+     - not built yet: the unary trim on nfet_01v8 cells is later work.
+     - ``trim_step`` stays in ``signoff/pending``.
+   * - 25
+     - A large trim array on vbp stalls start-up and squeezes MN0.
+     - not built yet: the cell array will sit on its own diode.
+     - the ``startup`` rows once the trim array is built.
+   * - 26
+     - A multiplexer for y after the level pick takes the slow corner's
+       setup slack.
+     - each element holds its key and its next key for all nine levels is
+       formed from registers, and level picks select, state and key
+       together.
+     - ``flow_setup``, ``flow_hold`` and ``flow_route`` rows.
+   * - 27
+     - The rows on X see only its dip, while X rises in the overlap and the
+       on switch nears triode.
+     - project row ``switch_margin``: the least Vds - Vdsat of either switch
+       while it carries a tenth of the unit current or more.
+     - the settle bench at every corner; ``charge_b``.
+   * - 28
+     - -y overflows at y = -16, which inverts the rule for the elements that
+       most need a transition.
+     - y saturates at -15 and +15.
+     - the logic bench's case of 20 cycles at level 0 and then levels 1 and
+       7, its long run at levels 8 to 15, and its check that every count
+       lies in -15 to +15, against the direct form in integer arithmetic.

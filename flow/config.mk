@@ -10,6 +10,10 @@ export SDC_FILE      = $(flow_dir)/constraint.sdc
 export DIE_AREA  = 0 0 220 220
 export CORE_AREA = 10 10 210 210
 
+# placement at 0.45 against the platform's 0.60 leaves the router room, and
+# detailed routing of the rank logic then takes a third less time
+export PLACE_DENSITY = 0.45
+
 # timing corners
 # the slow library is the cold one, because ss cells on this kit are slower at
 # -40 c than at 100 c and the dac is specified down to -40 c

@@ -10,8 +10,12 @@ trim carries it to the units, and cross-coupled retiming latches switch every
 element on the falling clock edge. The latch drivers swing the switch gates to
 vhi, a supply that a replica of the unit column holds so that the on switch
 stays saturated, and the output voltages then do not steer the current during
-a transition. A first-order vector-quantizer mismatch shaper in SystemVerilog
-chooses the elements.
+a transition. The drivers make before they break: the falling gate is held at
+vhi until the rising one is close to vhi, so one switch always conducts. A
+first-order vector-quantizer mismatch shaper in SystemVerilog chooses the
+elements, and among elements of equal state it ranks by a count of their
+transitions, so every element changes about every second cycle whatever the
+signal.
 
 ```
 vref 0.4 V --> reference --vbp--> mirror --vbn, vbc--> array --> outp, outn
@@ -142,6 +146,16 @@ The shaper has clk, rst_n (asynchronous, active low), level[3:0], sel[7:0] and
 overflow. A level above 8 is clamped to 8. overflow is held at 0, because
 first-order shaping keeps every state at 0 or 1.
 
+Each cycle the shaper selects the v elements with the largest state x_i, then
+subtracts the selection and the new minimum, so every state is 0 or 1. Each
+element also keeps a transition count y_i, which rises by one in a cycle where
+the element changes, falls by one in a cycle where it does not, and saturates
+at -15 and +15. Among equal states an element that was on ranks by +y_i and
+one that was off by -y_i, then by the lower index. An element with surplus
+transitions therefore stays as it was and one with a deficit changes, and the
+logic bench counts 4.02 transitions a cycle on random levels. Reset clears x,
+y and sel.
+
 ## Interface timing
 
 The shaper samples level on the rising edge of clk and registers sel. The
@@ -181,11 +195,14 @@ that the supply picks, which the sweep uses at its crossings.
 
 ## Set-up and use
 
-Two commands do all the set-up on a fresh machine and run the project:
+Two commands do all the set-up on a fresh machine and run the project.
+`make typical` exits with 0 when every row at tt is met or listed in
+`signoff/pending`, and with 1 when a bench did not run or a row missed that the
+list does not hold, as the sign-off does.
 
 | Command | What it does |
 |---|---|
-| `make typical` | builds the co-simulation libraries, the Python environment and the array layout, runs every bench of the whole DAC at the typical corner side by side, and prints the table of its rows |
+| `make typical` | builds the co-simulation libraries, the Python environment and the array layout, runs every bench of the whole DAC at the typical corner side by side, prints the table of its rows and then names each row that missed and whether `signoff/pending` lists it |
 | `make test` | builds the Python environment and runs the tests of the measurement code |
 
 Other targets:
@@ -200,7 +217,8 @@ Other targets:
 | `make trim-spread` | runs the trim procedure on 30 mismatch samples and adds the spread to `sweep/results.md` |
 | `make model` | compiles the real-number model's two benches in Icarus into `build/model` |
 | `make flow` | runs the stock OpenROAD flow (sky130hd) on the shaper and prints its slacks and routing violations |
-| `make shaper-equivalence` | proves the shaper equal to its reference RTL from reset with SymbiYosys |
+| `make shaper-equivalence` | proves the shaper equal to a direct form of its rule from reset with SymbiYosys: k-induction, which covers every depth, and a bounded check of six cycles |
+| `make inband-curve` | the model's in-band error against input level, with the transition tie-break and with index ties, on the element parameters of the last sign-off run at tt and ss_cold sample 1; writes `doc/plots/inband_curve.png` and its table |
 | `make datasheet-plots` | writes the datasheet's plots in `doc/plots/` from the last sign-off run and the runs below |
 | `make trim-curve`, `make datasheet-noise`, `make power-blocks` | the trim curve, the output noise estimate and the power by block for the datasheet |
 
