@@ -118,8 +118,9 @@ and the change that followed it was reviewed again before it was built.
      - blocks in-band error
      - the driver pull-ups run from vhi, which a replica of the unit column
        sets so that the on switch is saturated.
-     - the ``charge_b`` row at every corner; the planted fault
-       ``one_latch_on_vdd``.
+     - the ``charge_b`` row at every corner (pending); the
+       ``switch_margin`` row, which the planted fault ``one_latch_on_vdd``
+       (one latch's pull-ups on vdd) fails at every corner.
    * - 12
      - The window for X is closed at tt, ff_hot and ss with 125 C with the
        first cut's stack and 50 mV margins.
@@ -210,8 +211,9 @@ Cases from the drawn array and the model
      - write pull-ups on both sides of every latch, so both halves switch
        hard on the same edge; the spread is now 0.6 fC to 1.7 fC rms and the
        worst in-band run -80.4 dBFS, still over the limit.
-     - ``inband`` row (pending); the planted fault ``switch_pair_unequal``,
-       which adds a common part to q_rise + q_fall.
+     - ``inband`` row; the planted fault ``switch_pair_unequal``, which adds
+       a common part to q_rise + q_fall, moves the in-band error of tt
+       sample 1 from -92.2 dBFS to -81.6 dBFS, and fails the ``x_dip`` row.
    * - 20
      - The shaper ranked all elements in one cycle and missed 80 MHz by
        6.2 ns at the slow library.

@@ -37,57 +37,54 @@ are named under the table.
 
 | Figure | Limit | View | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| full-scale settling to 1 % from the falling clk edge (ns) | at most 3.0 (stretch 2.0) | ext | 1.381 | 1.767 | 1.269 |
-| full-scale settling, same bench (ns) | | sch | 0.728 | 1.068 | 0.670 |
-| node X through the settle steps, lowest and highest (V) | | ext | 0.469, 0.683 | 0.438, 0.659 | 0.505, 0.690 |
-| least saturation margin of the cascode through the edges, Vds - vdsat (V) | | ext | -0.062 | -0.051 | -0.075 |
-| least saturation margin of the on switch, Vds - vdsat (V) | | ext | 0.083 | 0.130 | 0.038 |
-| level coefficient b of the transition charge, charge bench (fC/V) | within +/-10 | ext | 12.2 | 10.4 | 15.8 |
-| level coefficient b, same bench (fC/V) | | sch | 7.6 | 6.0 | 10.5 |
-| q_rise + q_fall common to the elements, charge bench (fC) | reported | ext | -0.061 | -0.086 | -0.046 |
-| in-band error, -6 dBFS sine, samples 1 and 2 (dBFS) | at most -85 (stretch -92) | model | -85.6, -88.9 | **-80.4**, -90.5 | -86.5, -87.9 |
-| mean of q_rise + q_fall over the elements, samples 1 and 2 (fC) | | model | 0.227, -0.111 | 0.510, -0.016 | 0.157, -0.114 |
-| spread of q_rise + q_fall over the elements, samples 1 and 2 (fC rms) | | model | 0.60, 1.07 | 0.87, 1.69 | 0.57, 0.91 |
-| model against transistors, worst of the nine settled levels (% FS) | at most 0.25 | model | 0.0014 | 0.0013 | 0.0030 |
-| mean b of the elements, from the toggles, nominal devices (fC/V) | | model | 10.5 | 8.9 | 12.9 |
-| switch-drive supply vhi at DC (V) | | ext | 1.367 | 1.424 | 1.268 |
-| switch-drive loop phase margin (deg) | at least 55 | ext | 70.7 | 90.8 | 67.0 |
-| switch-drive loop unity-gain frequency (MHz) | | ext | 3.36 | 2.86 | 3.28 |
-| switch-drive start-up after a 1 us and a 100 us ramp (us) | at most 10 | ext | 1.04, 0 | 0.89, 0 | 0.99, 0 |
+| full-scale settling to 1 % from the falling clk edge (ns) | at most 3.0 (stretch 2.0) | ext | 1.665 | 2.148 | 1.457 |
+| dip of X below its settled value in an edge, worst unit (V) | at most 0.05 | ext | 0.043 | 0.042 | 0.036 |
+| least saturation margin of the cascode through the edges, Vds - vdsat (V) | at least 0 | ext | 0.036 | 0.046 | 0.014 |
+| least saturation margin of either switch while it carries 5 uA or more, Vds - vdsat (V) | at least 0 | ext | 0.058 | 0.093 | 0.024 |
+| node X through the settle steps, lowest and highest (V) | | ext | 0.578, 0.717 | 0.545, 0.697 | 0.605, 0.723 |
+| level coefficient b of the transition charge, charge bench (fC/V) | within +/-10 | ext | **21.6** | **19.0** | **27.3** |
+| q_rise + q_fall common to the elements, charge bench (fC) | reported | ext | -0.128 | -0.203 | -0.075 |
+| in-band error, -6 dBFS sine, samples 1 and 2 (dBFS) | at most -85 (stretch -92) | model | -92.2, -89.6 | -90.9, -88.1 | -92.2, -90.0 |
+| elements that change in a cycle, mean, both samples | | model | 4.000 | 4.000 | 4.000 |
+| mean of q_rise + q_fall over the elements, samples 1 and 2 (fC) | | model | -0.335, 0.180 | -0.424, 0.233 | -0.219, 0.211 |
+| spread of q_rise + q_fall over the elements, samples 1 and 2 (fC rms) | | model | 1.36, 1.78 | 2.04, 2.41 | 1.16, 1.57 |
+| model against transistors, worst of the nine settled levels (% FS) | at most 0.25 | model | 0.0032 | 0.0028 | 0.0031 |
+| mean q_rise + q_fall and mean b of the elements, nominal devices (fC, fC/V) | | model | -0.326, 15.1 | -0.444, 13.6 | -0.189, 19.2 |
+| switch-drive supply vhi at DC (V) | | ext | 1.367 | 1.424 | 1.265 |
+| switch-drive loop phase margin (deg) | at least 55 | ext | 71.0 | 91.0 | 68.1 |
+| switch-drive loop unity-gain frequency (MHz) | | ext | 3.32 | 2.83 | 3.25 |
+| switch-drive start-up after a 1 us and a 100 us ramp (us) | at most 10 | ext | 1.13, 0 | 0.92, 0 | 1.07, 0 |
 | full-scale error after trim, 27 C, 1.8 V (%) | within +/-2 | ext | -0.27 | +0.35 | +0.18 |
 | production trim code | | ext | 15 | 26 | 4 |
 | full-scale error at code 10000, 27 C, 1.8 V (%) | reported | ext | +1.04 | -11.01 | +18.36 |
 | largest nominal trim step (% of nominal) | at most 1.3 | | 1.299 | 1.299 | 1.299 |
 | measured MSB trim step, codes 15 to 16, nominal devices (% of nominal) | at most 1.3 | ext | **1.306** | **1.394** | **1.379** |
 | largest measured trim step, 30 mismatch samples, least to greatest (%) | at most 1.3 | ext | 1.313 to 1.662 | | |
-| unit-current mismatch sigma, 30 samples, Vth mismatch only (%) | at most 0.5 | ext | 0.232 | | |
+| unit-current mismatch sigma, 30 samples, Vth mismatch only (%) | at most 0.5 | ext | 0.244 | | |
 | reference loop phase margin (deg) | at least 55 | ext | 91.7 | 93.7 | 89.9 |
 | reference loop unity-gain frequency (MHz) | | ext | 1.83 | 1.86 | 1.74 |
 | reference current Iref (uA) | | ext | 49.97 | 45.35 | 55.04 |
-| power at 80 MHz, -6 dBFS modulator input (mW) | at most 2.5 | ext | 0.983 | | |
-| nine levels and ramp, worst settled level error (% FS) | at most 0.1 | ext | 0.0194 | 0.0152 | 0.0244 |
-| start-up after a 1 us and a 100 us supply ramp (us) | at most 10 | ext | 1.10, 0 | 0.99, 0 | 1.02, 0 |
-| selection logic, failed cycles of 65536, and unknown bits after reset | 0 | RTL | 0, 0 | | |
-| shaper after the stock flow, setup and hold slack at ss_n40C_1v60 and ff_n40C_1v95 with a 5 % derate (ns) | at least 0 | routed | 0.586, 0.370 | | |
+| power at 80 MHz, -6 dBFS modulator input (mW) | at most 2.5 | ext | 0.991 | | |
+| nine levels and ramp, worst settled level error (% FS) | at most 0.1 | ext | 0.0414 | 0.0324 | 0.0553 |
+| start-up after a 1 us and a 100 us supply ramp (us) | at most 10 | ext | 1.20, 0 | 1.02, 0 | 1.10, 0 |
+| selection logic, failed cycles of 67206, and unknown bits after reset | 0 | RTL | 0, 0 | | |
+| selection logic, mean elements changing a cycle on random levels | | RTL | 4.02 | | |
+| shaper after the stock flow, setup and hold slack at ss_n40C_1v60 and ff_n40C_1v95 with a 5 % derate (ns) | at least 0 | routed | 0.305, 0.134 | | |
 | shaper after the stock flow, routing violations | 0 | routed | 0 | | |
 
-The ext, model, RTL and routed figures come from `signoff run
-signoff/elvane.toml` on the circuits of commit eda5332 on 2026-12-20
-(signoff 1.6c), which simulates the array from its extracted layout and every
-other block from its schematic. That run ended in SIGNOFF FAIL only because
-its pending list still named the rows that it met. The sch figures come from
-the settle and charge benches of the same circuits with the array's schematic
-in place of its layout, where the settle deck's probes took the schematic's
-dotted names. The trim-step and mismatch figures at ss_cold and ff_hot of the
-sweep (`sweep/results.md`) were read on the latch before its write pull-ups.
-A start-up of 0 means that full scale was within 1 % before the ramp ended.
-The mismatch figure holds the threshold mismatch of the PDK alone, because
-the PDK models no current-factor mismatch. The level error and the charge
-figures are read on nominal devices. b misses its limit at every corner and
-stands in `signoff/pending`, and the design notes list the attempts. In the
-edges of a full-scale step the cascode leaves saturation for 130 ps to 200 ps
-at every corner (the negative margins above), and the charge that this moves
-is part of the measured charges.
+The ext, model and RTL figures come from `signoff run signoff/elvane.toml` on
+commit 45646a6 on 2026-12-20 (signoff 1.6c), which simulates the array from
+its extracted layout and every other block from its schematic, and whose
+circuits, RTL and benches are those of this commit. The routed figures come
+from `bash flow/run.sh` with the placement density of this commit on the same
+RTL. The trim-step and mismatch figures at ss_cold and ff_hot of the sweep
+(`sweep/results.md`) were read on the latch before its write pull-ups and are
+not rerun. A start-up of 0 means that full scale was within 1 % before the
+ramp ended. The mismatch figure holds the threshold mismatch of the PDK alone,
+because the PDK models no current-factor mismatch. The level error and the
+charge figures are read on nominal devices. b misses its limit at every corner
+and stands in `signoff/pending`, and the design notes list the attempts. The
+settling stretch of 2.0 ns is missed at ss_cold.
 
 The model's figures come from the model and inband benches. Each simulates
 the whole DAC with the extracted array at its corner (and, for inband, in its
@@ -99,22 +96,26 @@ thermometer code held, and the inband bench runs the model in Icarus for
 65536 cycles of the second-order modulator through the shaper. In-band error
 is the power of y - (a + g v) in the fs/64 band, Hann window, with the
 fundamental and three bins on each side left out, against a full-scale sine.
-The in-band row misses in one of the six runs. The mean of q_rise + q_fall
-over the eight elements, which every transition adds, sets it, and its
-spread comes from threshold mismatch in the latches and switch drivers. The
-design notes list the attempts.
+The in-band row is met in all six runs, with -88.1 dBFS at worst, and the
+-92 dBFS stretch in two. Because every element changes about every second
+cycle, neither the mean of q_rise + q_fall nor b follows the signal to first
+order. What remains comes from the spread of q_rise + q_fall over the
+elements, 1.2 fC to 2.4 fC rms, which threshold mismatch in the latches and
+drivers sets.
 
 The drawn array passes `signoff run signoff/array.toml` (SIGNOFF PASS): no
 DRC error in KLayout's deck or Magic's rules, an LVS match, and the planted
-layout fault caught by LVS. Its figures are below.
+layout fault caught by LVS, on commit 45646a6 on 2026-12-20. Its figures are
+below. The wiring capacitances were read on the layout before the
+make-before-break drivers and were not read again.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| full-scale settling of the array alone, biases from a bench replica (ns), extracted | 1.033 | 1.140 | 1.085 |
+| full-scale settling of the array alone, biases from a bench replica (ns), extracted | 1.245 | 1.476 | 1.170 |
 
 | Extracted figure | Value |
 |---|---|
-| area | 30,673 um2 |
+| area | 39,384 um2 |
 | wiring capacitance on node X of each unit | 7.4 fF |
 | wiring capacitance on outp and on outn | 95.0 fF each |
 | wiring capacitance on q and on qb of each latch | 8.7 fF |
@@ -172,8 +173,8 @@ clk, since the flow does not time it.
 | Quantity | Value |
 |---|---|
 | level sampled | rising clk edge |
-| level setup time before the rising edge, ss_n40C_1v60 with a 5 % derate | 3.16 ns |
-| level hold time after the rising edge | none (-0.14 ns) |
+| level setup time before the rising edge, ss_n40C_1v60 with a 5 % derate | 3.45 ns |
+| level hold time after the rising edge | 0.01 ns |
 | sel valid after the rising edge | 0.5 ns to 5.5 ns |
 | latch hold after the rising edge | 0.3 ns |
 | output moves | falling clk edge |
