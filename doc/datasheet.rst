@@ -516,6 +516,75 @@ least-squares line. A Hann window is applied, the fundamental and three bins
 on each side are left out, and the power is given against a full-scale sine
 of 4 levels amplitude.
 
+In-band error against input level
+---------------------------------
+
+The in-band error of the model depends on the input level, and the
+specification's row holds it at -6 dBFS alone. ``make inband-curve`` runs the
+model with the shaper's transition tie-break and, for comparison, with ties
+to the lower index (tb/shaper_index_ties.sv), at inputs from -40 dBFS to
+-1 dBFS. The element parameters are those that the sign-off run extracted for
+the inband bench at tt sample 1 and ss_cold sample 1, copied from its run
+folders.
+
+.. image:: plots/inband_curve.png
+   :width: 90 %
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Input (dBFS)
+     - tt, transition ties
+     - tt, index ties
+     - ss_cold, transition ties
+     - ss_cold, index ties
+   * - -40
+     - -89.4
+     - -87.7
+     - -86.7
+     - **-82.9**
+   * - -20
+     - -92.0
+     - -95.8
+     - -90.2
+     - -92.5
+   * - -10
+     - -92.9
+     - -86.4
+     - -91.1
+     - **-84.5**
+   * - -6
+     - -92.7
+     - **-83.4**
+     - -91.3
+     - **-82.4**
+   * - -4
+     - **-84.8**
+     - **-80.3**
+     - **-84.3**
+     - **-79.6**
+   * - -3
+     - **-80.4**
+     - **-78.9**
+     - **-79.7**
+     - **-78.4**
+   * - -1
+     - **-75.7**
+     - **-75.3**
+     - **-75.3**
+     - **-75.0**
+
+Figures in dBFS, in bold where they exceed -85 dBFS. With the transition
+tie-break four elements change in every cycle up to -3 dBFS (3.3 at -1 dBFS),
+and the error stays at or below -86.7 dBFS from -40 dBFS to -6 dBFS. With
+index ties the count of transitions follows the signal (7.7 a cycle at
+-40 dBFS, 5.4 at -6 dBFS) and the error exceeds the limit at -6 dBFS. Above
+-6 dBFS neither rule holds -85 dBFS, and both reach about -75 dBFS at
+-1 dBFS. The cause near full scale has not been analysed. The full table,
+with the transitions, is doc/plots/inband_curve.txt, written by the same
+target.
+
 Plots
 -----
 
