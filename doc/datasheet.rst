@@ -606,15 +606,13 @@ captions name.
 
 .. figure:: plots/inband.png
 
-   Spectrum of the error y - (a + g v) of the model in ss_cold sample 1, the
-   worst of the six in-band runs at -80.4 dBFS, and in tt sample 1, the
-   worse of the two runs at tt at -85.6 dBFS, in dBFS per bin against a
+   Spectrum of the error y - (a + g v) of the model in ss_cold sample 2, the
+   worst of the six in-band runs at -88.1 dBFS, and in tt sample 2, the
+   worse of the two runs at tt at -89.6 dBFS, in dBFS per bin against a
    full-scale sine, Hann window, 65536 cycles. The fs/64 band is shaded. The
    peak at the fundamental, 0.404 MHz, lies in the bins that the in-band
-   figure leaves out. In ss_cold sample 1 the second harmonic at 0.81 MHz
-   holds about 92 % of the in-band error power and the third harmonic at
-   1.21 MHz about 8 %. In tt sample 1, with a smaller mean of q_rise +
-   q_fall, they hold about 66 % and 33 %. Inband bench of the sign-off run,
+   figure leaves out. No harmonic of the fundamental stands above the shaped
+   floor, which rises toward the band edge. Inband bench of the sign-off run,
    model.
 
 .. figure:: plots/temperature.png

@@ -463,7 +463,8 @@ Extracted latches slower than the schematic
    write pull-ups (see the switch drive section), q and qb are driven hard
    on both edges, and the drawn array settles in 1.38 ns at tt, 1.77 ns at
    ss_cold and 1.27 ns at ff_hot, inside the 2.0 ns stretch, with 8.7 fF of
-   wiring on q and on qb.
+   wiring on q and on qb. The make-before-break drivers hand over more
+   slowly, and the drawn array now settles in 1.67 ns, 2.15 ns and 1.46 ns.
 
 Transition charge from an unbalanced latch layout
    The first drawn array gave q_sum = 0.76 fC at tt (0.71 fC at ss_cold,
