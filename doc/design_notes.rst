@@ -565,7 +565,11 @@ Transition count followed the signal
    not, saturating at -15 and +15. An element that was on ranks by +y and
    one that was off by -y, then by the lower index, so every element changes
    about every second cycle and the logic bench counts 4.02 transitions a
-   cycle on random levels.
+   cycle on random levels. The in-band runs count 4.000 a cycle in every
+   corner and sample. Power was expected to fall with fewer transitions, but
+   the power bench at tt reads 0.991 mW, against 0.983 mW before both the
+   tie-break and the make-before-break drivers, whose shares were not
+   separated.
 
 Shaper logic over the floorplan and the clock
    The first cut of the tie-break did not fit the 100 um by 100 um core
