@@ -581,7 +581,12 @@ Shaper logic over the floorplan and the clock
    is an odd-even transposition network of and and or gates, which left the
    level path as the worst one. The pick now carries seven bits to 56
    nine-way multiplexers, so the setup time of level rose from 3.16 ns to
-   3.50 ns.
+   3.50 ns. Detailed routing of the larger logic then took 23 minutes and
+   34 CPU-minutes at the platform's placement density of 0.60, starting from
+   1822 violations. At 0.45 it starts from 994 and took a third less CPU
+   time, with a setup slack of 0.305 ns against 0.399 ns and a level setup
+   time of 3.45 ns. The router now runs on every core, and 2 and 6 threads
+   gave the same slacks.
 
 Proof of the tie-break
    k-induction first failed on a state with every x at one, which cannot be
