@@ -585,8 +585,9 @@ Shaper logic over the floorplan and the clock
    34 CPU-minutes at the platform's placement density of 0.60, starting from
    1822 violations. At 0.45 it starts from 994 and took a third less CPU
    time, with a setup slack of 0.305 ns against 0.399 ns and a level setup
-   time of 3.45 ns. The router now runs on every core, and 2 and 6 threads
-   gave the same slacks.
+   time of 3.45 ns. Run by hand, 2 and 6 router threads gave the same
+   slacks. Within the sign-off nproc reads 1, so a thread count taken from
+   it routed on one thread, and the flow keeps its own count of 2.
 
 Proof of the tie-break
    k-induction first failed on a state with every x at one, which cannot be

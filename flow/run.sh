@@ -8,9 +8,7 @@ work=$(realpath -m "${SIGNOFF_DIR:-$root/build/flow}")
 case "$work/" in
   "$(realpath -m "$FLOW_HOME")"/*) echo "the work folder $work is inside FLOW_HOME" >&2; exit 1 ;;
 esac
-# the sign-off starts the flow late and its router is the longest single job, so
-# it takes every core; 2 and 6 threads routed the shaper to the same slacks
-flow=(make --no-print-directory -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" NUM_CORES="$(nproc)")
+flow=(make --no-print-directory -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" NUM_CORES=2)
 results=$work/results/sky130hd/shaper/base
 reports=$work/reports/sky130hd/shaper/base
 logs=$work/logs/sky130hd/shaper/base
