@@ -536,7 +536,11 @@ Sign-off run time on a slow machine
    of half a thousandth of its ramp, at least 10 ns. A null test runs the
    extraction's own transient and charge code on ideal symmetric element
    steps into the bench's loads and reads q_rise + q_fall within 0.0001 fC,
-   and a step skewed by 2 ps within 0.001 fC of its known charge.
+   and a step skewed by 2 ps within 0.001 fC of its known charge. The
+   planted faults on the array now fail rows of the settle bench. A whole CI
+   run of commit b8d1589 on a fresh clone then took 33 minutes on 8 cores and
+   141 CPU-minutes. The flow ends last, because the sign-off starts it about
+   ten minutes into the run.
 
 Logic
 -----
