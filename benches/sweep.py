@@ -22,7 +22,7 @@ OUT = ROOT / "build" / "sweep"
 PROCESS_CORNERS = ["tt", "ss_cold", "ff_hot"]
 MISMATCH_CORNERS = ["ss_cold", "ff_hot"]
 BENCHES = ["pm", "startup", "settle", "levels", "charge"]
-STEP_LIMIT = 1.3
+STEP_THRESHOLD = 1.3
 SAMPLES = 30
 PARTS = ["crossings", "temperature", "mismatch", "spread"]
 TITLES = {
@@ -331,17 +331,17 @@ def spread_section(first):
     steps = samples.get("spread_largest_step", [])
     text = [
         f"Every one of {SAMPLES} fixed-seed mismatch samples at tt measures full scale at all 32 codes in one "
-        "ngspice run, takes the production code from those currents, and reports its trimmed error and the "
-        "largest step. A step is given in % of the full scale at weight 154 of the trim law, halfway between "
-        "codes 15 and 16, where the nominal step is 2/154 = 1.299 %. Sigma is the sample deviation.",
+        "ngspice run, takes the production code from those currents, and reports its trimmed error and its "
+        "largest step. A step is given in % of the code-centre current, the mean of codes 15 and 16 (weight 308 "
+        "of the unary law), where the nominal step is 4/308 = 1.2987 %. Sigma is the sample deviation.",
         "",
         table(["Figure", "Mean", "Sigma", "Least", "Greatest"], lines),
         "",
     ]
     if len(steps) == SAMPLES:
-        over, excess = count_over(steps, STEP_LIMIT)
-        text.append(f"{over} of {SAMPLES} samples have a step above the {STEP_LIMIT} % of the specification"
-                    + (f", the worst by {excess:.3f} points." if over else "."))
+        over, worst = count_over(steps, STEP_THRESHOLD)
+        text.append(f"{over} of {SAMPLES} samples have a largest step over {STEP_THRESHOLD} %"
+                    + (f", the worst at {worst:.3f} %." if over else "."))
     else:
         text.append(f"The step count is not given, because {len(steps)} of {SAMPLES} samples printed a step: "
                     f"{run.message or run.status.get('spread_largest_step', '')}.")

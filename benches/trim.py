@@ -7,7 +7,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from elvane.spice import figures, run_ngspice  # noqa: E402
-from elvane.trim import MID_CODE, trim_search  # noqa: E402
+from elvane.trim import CODES, TRIM_BITS, trim_search  # noqa: E402
+from elvane.trim_spread import curve_fault, curve_figures, logged_curve  # noqa: E402
 
 CIRCUIT = """.include {header}
 .include {netlist}
@@ -20,7 +21,6 @@ rref vrefs vref 1k
 rclk 0 clk 100
 vselh selh 0 {{vdd}}
 {selects}
-vtrimh trimh 0 {{vdd}}
 {trims}
 xdut vdd 0 vref clk sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 trim0 trim1 trim2 trim3 trim4 outp outn elvane
 
@@ -30,10 +30,16 @@ rlp cmp outp 100
 rln cmn outn 100
 """
 
-CONTROL = """.control
-op
+# One dc sweep of a code source visits every code, each point starting from the
+# last, which is several times faster than an operating point a code. The pin
+# drivers decode the code, so every code sees the same mismatch draw.
+CURVE_CONTROL = """.control
+dc vcode 0 {last} 1
 let full_scale = -i(vcmp) - i(vcmn)
-print full_scale
+foreach code {codes}
+  let full_scale{{$code}} = full_scale[$code]
+  print full_scale{{$code}}
+end
 .endc
 .end
 """
@@ -51,14 +57,22 @@ def circuit(trims):
                           top=top_level(), selects=selects, trims=trims)
 
 
-def deck(code):
-    trims = "\n".join(f"rtrim{bit} {'trimh' if code >> bit & 1 else '0'} trim{bit} 1k" for bit in range(5))
-    return f"elvane full scale at trim code {code}\n" + circuit(trims) + "\n" + CONTROL
+def curve_deck():
+    drivers = [f"vcode code 0 0"]
+    for bit in range(TRIM_BITS):
+        level = f"floor((v(code) + 0.5) / {2 ** bit}) - 2 * floor((v(code) + 0.5) / {2 ** (bit + 1)})"
+        drivers.append(f"btrim{bit} trimv{bit} 0 v = {{vdd}} * ({level})")
+        drivers.append(f"rtrim{bit} trimv{bit} trim{bit} 1k")
+    control = CURVE_CONTROL.format(last=CODES - 1, codes=" ".join(str(code) for code in range(CODES)))
+    return "elvane full scale at every trim code\n" + circuit("\n".join(drivers)) + "\n" + control
 
 
-def measure(code):
-    log = run_ngspice(deck(code), Path(os.environ["SIGNOFF_DIR"]), f"trim{code:02d}")
-    return figures(log)["full_scale"]
+def measure_curve():
+    log = run_ngspice(curve_deck(), Path(os.environ["SIGNOFF_DIR"]), "codes")
+    try:
+        return logged_curve(figures(log))
+    except ValueError as error:
+        raise SystemExit(str(error))
 
 
 def table_code(process):
@@ -80,15 +94,27 @@ def report(result):
     return True
 
 
-def main():
-    result = trim_search(measure)
-    if not report(result):
+def report_curve(currents):
+    curve = curve_figures(currents)
+    if curve is None:
+        print(f"trim curve: no step or span figure, because {curve_fault(currents)}")
         return
-    print(f"largest_nominal_step_pct = {result.step_pct:.4f}")
+    print(f"max_step_pct = {curve.max_step_pct:.4f}")
+    print(f"min_step_pct = {curve.min_step_pct:.4f}")
+    print(f"span_low_pct = {curve.span_low_pct:.4f}")
+    print(f"span_high_pct = {curve.span_high_pct:.4f}")
 
-    # the msb step, between codes 15 and 16, is the largest of the binary law
-    below, above = measure(MID_CODE - 1), measure(MID_CODE)
-    print(f"msb_step_pct = {100 * (above - below) / ((above + below) / 2):.4f}")
+
+def main():
+    # the production search reads its codes from the measured curve
+    currents = measure_curve()
+    result = trim_search(lambda code: currents[code])
+    if report(result):
+        print(f"largest_nominal_step_pct = {result.step_pct:.4f}")
+    report_curve(currents)
+
+    if result is None:
+        return
     listed = table_code(os.environ["SIGNOFF_PROCESS"])
     if listed != result.code:
         raise SystemExit(f"trim code {result.code} found, benches/trim_codes.spice lists {listed}: run make trim-table")

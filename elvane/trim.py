@@ -2,9 +2,12 @@ import math
 from dataclasses import dataclass
 
 TARGET = 400e-6
-FIXED_WEIGHT = 123
-BIT_WEIGHTS = (2, 4, 8, 16, 32)
-WEIGHT_SUM = 154
+TRIM_BITS = 5
+CODES = 2 ** TRIM_BITS
+FIXED_WEIGHT = 246
+LEG_WEIGHT = 4
+LEGS = CODES - 1
+CENTRE_WEIGHT = 308
 MID_CODE = 16
 
 
@@ -18,13 +21,13 @@ class TrimResult:
 
 
 def nominal_weight(code):
-    return FIXED_WEIGHT + sum(weight for bit, weight in enumerate(BIT_WEIGHTS) if code >> bit & 1)
+    if not 0 <= code < CODES:
+        raise ValueError(f"trim code {code} is outside 0 to {CODES - 1}")
+    return FIXED_WEIGHT + LEG_WEIGHT * code
 
 
 def largest_step_pct():
-    codes = range(2 ** len(BIT_WEIGHTS))
-    steps = [nominal_weight(code + 1) - nominal_weight(code) for code in codes[:-1]]
-    return 100 * max(steps) / WEIGHT_SUM
+    return 100 * LEG_WEIGHT / CENTRE_WEIGHT
 
 
 def trim_search(measure, target=TARGET):
@@ -40,14 +43,14 @@ def trim_search(measure, target=TARGET):
 
     # bisect from the msb, keeping a bit while the current is not above target
     code = 0
-    for bit in reversed(range(len(BIT_WEIGHTS))):
+    for bit in reversed(range(TRIM_BITS)):
         trial = code | 1 << bit
         if current(trial) <= target:
             code = trial
 
     # the bisection leaves the code just below target, so its upper neighbour can be nearer
     best = code
-    if code + 1 < 2 ** len(BIT_WEIGHTS):
+    if code + 1 < CODES:
         if abs(current(code + 1) - target) < abs(current(code) - target):
             best = code + 1
     current(best)

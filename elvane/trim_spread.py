@@ -1,36 +1,73 @@
 import math
+from dataclasses import dataclass
 
 import numpy as np
 
-from elvane.trim import BIT_WEIGHTS, MID_CODE, TARGET, trim_search
+from elvane.trim import CENTRE_WEIGHT, CODES, LEG_WEIGHT, LEGS, MID_CODE, TARGET, trim_search
 
-CODES = 2 ** len(BIT_WEIGHTS)
+
+@dataclass
+class TrimCurve:
+    max_step_pct: float
+    min_step_pct: float
+    span_low_pct: float
+    span_high_pct: float
 
 
 def checked_curve(currents):
-    currents = np.asarray(currents, dtype=float)
-    if currents.shape != (CODES,):
-        raise ValueError(f"{CODES} full-scale currents are needed, got shape {currents.shape}")
-    if not np.all(np.isfinite(currents)):
+    # refuse strings and objects, which a float conversion would accept
+    values = np.asarray(currents)
+    if values.dtype.kind not in "iuf":
+        raise ValueError(f"full-scale currents must be numbers, got {values.dtype}")
+    if values.shape != (CODES,):
+        raise ValueError(f"{CODES} full-scale currents are needed, got shape {values.shape}")
+    values = values.astype(float)
+    if not np.all(np.isfinite(values)):
         raise ValueError("a full-scale current is not finite")
-    return currents
+    return values
 
 
-def step_pct(currents, target=TARGET):
-    """Largest and smallest step between neighbouring codes, in % of the current at weight 154."""
+def logged_curve(figures):
+    missing = [code for code in range(CODES) if f"full_scale{code}" not in figures]
+    if missing:
+        raise ValueError(f"no full scale printed for codes {missing}")
+    return checked_curve([figures[f"full_scale{code}"] for code in range(CODES)])
+
+
+def centre_current(currents):
+    return (currents[MID_CODE - 1] + currents[MID_CODE]) / 2
+
+
+def curve_fault(currents, target=TARGET):
     currents = checked_curve(currents)
+    centre = centre_current(currents)
+    if abs(centre - target) > 0.25 * target:
+        return (f"the code-centre current of {1e6 * centre:.1f} uA is more than 25 % "
+                f"off {1e6 * target:.0f} uA")
 
-    # weight 154 of the trim law lies halfway between codes 15 and 16
-    nominal = (currents[MID_CODE - 1] + currents[MID_CODE]) / 2
-    if abs(nominal - target) > 0.25 * target:
+    # the nominal span from code 0 to code 31 is 124/308 of the centre current
+    nominal = LEG_WEIGHT * LEGS / CENTRE_WEIGHT
+    span = (currents[-1] - currents[0]) / centre
+    if span < 0.5 * nominal:
+        return (f"codes 0 to {CODES - 1} span {100 * span:.2f} % of the code-centre current, "
+                f"less than half of the nominal {100 * nominal:.2f} %")
+    return None
+
+
+def curve_figures(currents, target=TARGET):
+    currents = checked_curve(currents)
+    if curve_fault(currents, target) is not None:
         return None
 
-    # a trim that spans less than half its nominal 62/154 is no trim curve
-    if currents[-1] - currents[0] < 0.5 * 62 / 154 * nominal:
-        return None
-
-    steps = 100 * np.diff(currents) / nominal
-    return float(steps.max()), float(steps.min())
+    # a falling step is kept, so that the smallest step shows it as a negative figure
+    centre = centre_current(currents)
+    steps = 100 * np.diff(currents) / centre
+    return TrimCurve(
+        max_step_pct=float(steps.max()),
+        min_step_pct=float(steps.min()),
+        span_low_pct=float(100 * (currents[0] / centre - 1)),
+        span_high_pct=float(100 * (currents[-1] / centre - 1)),
+    )
 
 
 def trimmed(currents, target=TARGET):
@@ -49,8 +86,9 @@ def spread(values):
 
 
 def count_over(values, limit):
+    """Number of figures above the limit, and the greatest of them."""
     values = np.asarray(values, dtype=float)
     if not np.all(np.isfinite(values)):
         raise ValueError("a sample's figure is not finite")
     over = values[values > limit]
-    return len(over), (float(over.max() - limit) if len(over) else math.nan)
+    return len(over), (float(over.max()) if len(over) else math.nan)
