@@ -7,6 +7,9 @@
 
 .subckt elvane vdd vss vref clk sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 trim0 trim1 trim2 trim3 trim4 outp outn
 
+* array first, so that its mismatch draws do not move with the bias blocks
+xarr vdd vss vhi vbn vbc ck d0 d1 d2 d3 d4 d5 d6 d7 outp outn array
+
 * bias
 xref vdd vss vref vbp ng ng reference
 xmir vdd vss vbp vbn vbc trim0 trim1 trim2 trim3 trim4 mirror
@@ -22,8 +25,6 @@ xbs5 sel5 vss vss vdd vdd d5 sky130_fd_sc_hd__buf_2
 xbs6 sel6 vss vss vdd vdd d6 sky130_fd_sc_hd__buf_2
 xbs7 sel7 vss vss vdd vdd d7 sky130_fd_sc_hd__buf_2
 xbck clk vss vss vdd vdd ck sky130_fd_sc_hd__clkbuf_4
-
-xarr vdd vss vhi vbn vbc ck d0 d1 d2 d3 d4 d5 d6 d7 outp outn array
 
 * estimated wire loads
 cws0 d0 vss 10f

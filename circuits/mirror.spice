@@ -4,11 +4,11 @@
 
 * unary trim, i_unit = iref x (246 + 4k) / 308
 * Every cell is two nfet_01v8 of 0.8/20 in series under a 0.42/1 switch,
-* 32 um2 at gm/id near 4, so a cell's current sigma is about 0.22 % at tt.
+* 32 um2 at gm/id near 4, so a cell's current sigma is about 0.3 % at tt.
 * The diode, the fixed part and the 31 legs of four cells are all the same
 * cell, and the switches of the diode and the fixed part are held on.
 * The law steps by 1.2987 % because the summing node and the copies bend it
-* by 0.1 % to 0.4 % of the span, which brings the measured steps to the
+* by 0.2 % to 0.4 % of the span, which brings the measured steps to the
 * middle of the window between 1.2903 % and 1.3 %.
 
 * copy of iref into the cell diode
@@ -189,12 +189,10 @@ xmsi3 si vbn vss vss sky130_fd_pr__nfet_01v8 w=5.25 l=4.25 ad=1.52 as=1.52 pd=11
 xmsi4 si vbn vss vss sky130_fd_pr__nfet_01v8 w=5.25 l=4.25 ad=1.52 as=1.52 pd=11.08 ps=11.08 $ as xmsi1
 
 * cascode bias
-* A replica cascode at the same current density stands on rb, a resistor of
+* a replica cascode at the same current density stands on rb, a resistor of
 * the same kind as r, so the source vds (about 0.42 v) follows vref and not
-* the resistor corner. Its current is trimmed with the units, so the sources
-* keep their room at code 31 on ff_hot.
-xmpc pc vsum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=8 m=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ half of xmb, so vbc follows the trimmed current
-xmcp vbc vpc pc vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 m=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ half of xmcb
+* the resistor corner
+xmpc vbc vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=38.5 l=4 nf=77 ad=5.655 as=5.655 pd=61.62 ps=61.62 $ 77 fingers, half of iref
 xmcc vbc vbc sc vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=2.29 ps=6.16 $ half the cascode width at half its current
 xrb sc vss vss sky130_fd_pr__res_high_po w=0.69 l=36 $ about 17 kohm at 25 ua; s near 0.42 v leaves mns 0.1 v over vdsat at ff_hot and opens the window for x
 

@@ -261,12 +261,17 @@ Cases from the review of the drawn design
    * - 24
      - Trim cells sized with the mismatch constant of pfet_01v8, while that
        of pfet_01v8_lvt is about twice as large.
-     - not built yet: the unary trim on nfet_01v8 cells is later work.
-     - ``trim_step`` stays in ``signoff/pending``.
+     - the trim is unary on nfet_01v8 cells: two 0.8/20 devices in series
+       under a 0.42/1 switch, 32 um2 at gm/Id near 4, so a cell's current
+       sigma is about 0.3 % and a leg of four cells about 0.15 %.
+     - ``trim_step`` at every corner on nominal devices; the largest step of
+       each of 30 mismatch samples from ``make trim-spread``.
    * - 25
      - A large trim array on vbp stalls start-up and squeezes MN0.
-     - not built yet: the cell array will sit on its own diode.
-     - the ``startup`` rows once the trim array is built.
+     - the cells sit on their own diode of 103 cells, fed by a pfet copy of
+       Iref, so vbp and MN0 carry no more load than a copy.
+     - ``startup`` rows at every corner and both ramps; the bias points of
+       the headroom table in the design notes.
    * - 26
      - A multiplexer for y after the level pick takes the slow corner's
        setup slack.
@@ -287,3 +292,11 @@ Cases from the review of the drawn design
      - the logic bench's case of 20 cycles at level 0 and then levels 1 and
        7, its long run at levels 8 to 15, and its check that every count
        lies in -15 to +15, against the direct form in integer arithmetic.
+   * - 29
+     - A 2/155 law spans exactly +/-20.0 %, so a span row on nominal devices
+       is decided by rounding.
+     - the law (246 + 4k)/308 steps by 1.2987 % and spans +/-20.13 %. The
+       circuit bends the law by 0.2 % to 0.4 % of the span, which the planned
+       (247 + 4k)/309 could not absorb, as the design notes record.
+     - ``trim_step``, ``trim_span_low`` and ``trim_span_high`` at every
+       corner.

@@ -5,9 +5,10 @@ delta-sigma ADC, built on the SkyWater SKY130 PDK (sky130A). Eight cascoded
 50 uA nfet units steer their current to one of two outputs held near 0.9 V, so
 the differential output is (2v - 8) x 50 uA for a level v from 0 to 8, with
 400 uA full scale and NRZ timing. A V-to-I reference sets 50 uA from a 0.4 V
-reference across a res_high_po resistor, a wide-swing mirror with a five-bit
-trim carries it to the units, and cross-coupled retiming latches switch every
-element on the falling clock edge. The latch drivers swing the switch gates to
+reference across a res_high_po resistor, a unary five-bit trim of 31 equal
+legs of nfet cells and a wide-swing mirror carry it to the units, and
+cross-coupled retiming latches switch every element on the falling clock
+edge. The latch drivers swing the switch gates to
 vhi, a supply that a replica of the unit column holds so that the on switch
 stays saturated, and the output voltages then do not steer the current during
 a transition. The drivers make before they break: the falling gate is held at
@@ -178,21 +179,34 @@ clk, since the flow does not time it.
 | sel valid after the rising edge | 0.5 ns to 5.5 ns |
 | latch hold after the rising edge | 0.3 ns |
 | output moves | falling clk edge |
-| trim full-scale law | I_unit = Iref x (123 + 2k) / 154, k = 0 to 31 |
+| trim full-scale law | I_unit = Iref x (246 + 4k) / 308, k = 0 to 31 |
 
 ## Trim
 
+The trim is unary. A pfet copy of Iref feeds a diode of 103 nfet_01v8 cells,
+and the five pins switch, through a thermometer decode of kit cells, 31 legs
+of four cells beside a fixed part of 246. The cells sum into a pfet diode
+whose cascoded copy feeds the unit input branch, so
+
+    I_unit = Iref x (246 + 4k) / 308,   k = 0 to 31
+
+with a nominal step of 4/308 = 1.2987 % of the code-centre current and a
+nominal span of +/-20.13 %. Every code adds one leg, so a step is one leg's
+current and no step depends on the difference of two groups. The chain bends
+the law by 0.2 % to 0.4 % of its span, which the law's margin takes up (see
+the design notes).
+
 Production trim measures Ip + In at level 4, 27 C and 1.8 V, bisects the five
 bits from the MSB and takes the nearer of the result and its upper neighbour.
-The nominal step is 2/154 = 1.299 % of full scale. The measured MSB step is
-1.306 % on nominal devices, a little over the ratio of the finger counts,
-and leg mismatch widens it further, so the 1.3 % step is not met in measured
-parts. Every bench but the mismatch
-bench runs at the production code of its process corner, listed in
-`benches/trim_codes.spice` and written by `make trim-table`. The trim bench
-fails when the code it finds differs from that list. Every corner bench prints
-the code that it ran at, and a corner parameter `trim_code` overrides the code
-that the supply picks, which the sweep uses at its crossings.
+The trim bench measures all 32 codes in one dc sweep, runs the search on
+those currents, and prints the largest and smallest step and the span at
+codes 0 and 31 against the code-centre value, the mean of codes 15 and 16.
+Every bench but the mismatch bench runs at the production code of its process
+corner, listed in `benches/trim_codes.spice` and written by `make
+trim-table`. The trim bench fails when the code it finds differs from that
+list. Every corner bench prints the code that it ran at, and a corner
+parameter `trim_code` overrides the code that the supply picks, which the
+sweep uses at its crossings.
 
 ## Set-up and use
 

@@ -60,15 +60,15 @@ The mismatch bench at code 10000, 30 fixed-seed samples, Vth mismatch only becau
 
 ## Trim in mismatch
 
-Every one of 30 fixed-seed mismatch samples at tt measures full scale at all 32 codes in one ngspice run, takes the production code from those currents, and reports its trimmed error and the largest step. A step is given in % of the full scale at weight 154 of the trim law, halfway between codes 15 and 16, where the nominal step is 2/154 = 1.299 %. Sigma is the sample deviation.
+Every one of 30 fixed-seed mismatch samples at tt measures full scale at all 32 codes in one ngspice run, takes the production code from those currents, and reports its trimmed error and its largest step. A step is given in % of the code-centre current, the mean of codes 15 and 16 (weight 308 of the unary law), where the nominal step is 4/308 = 1.2987 %. Sigma is the sample deviation.
 
 | Figure | Mean | Sigma | Least | Greatest |
 |---|---|---|---|---|
-| full-scale error after trim (%) | +0.111 | 0.351 | -0.659 | +0.672 |
-| largest step between neighbouring codes (%) | +1.474 | 0.104 | +1.313 | +1.662 |
+| full-scale error after trim (%) | +0.144 | 0.384 | -0.580 | +0.633 |
+| largest step between neighbouring codes (%) | +1.306 | 0.005 | +1.299 | +1.316 |
 
-30 of 30 samples have a step above the 1.3 % of the specification, the worst by 0.362 points.
-On nominal devices the largest step is 1.306 %.
+26 of 30 samples have a largest step over 1.3 %, the worst at 1.316 %.
+On nominal devices the largest step is 1.298 %.
 
 ## Runs
 
@@ -129,3 +129,11 @@ Every run with its command, from the project's root. Exit 1 means that a row was
 | `signoff sim sweep/crossings.toml trim_spread --corner tt -j 2 --samples 30 --out build/sweep/trim_spread.tt` | exit 1 | 651 | mismatch: trim_code=13..16(sigma 0.913), fs_trimmed_error_pct=-0.6591..0.6723(sigma 0.351), fs_untrimmed_error_pct=-0.4734..4.9165(sigma 1.27), largest_step_pct=1.3133..1.6619(sigma 0.104), smallest_step_pct=0.8877..1.2631(sigma 0.092); trim_code=15, fs_trimmed_error_pct=-0.2726, fs_untrimmed_error_pct=1.0382, largest_step_pct=1.3058, smallest_step_pct=1.2879 |
 | `signoff sim sweep/crossings.toml mismatch --corner ss_cold -j 1 --samples 30 --out build/sweep/mismatch.ss_cold` | exit 0 | 334 | mismatch: unit0=4.4512e-05..4.7217e-05(sigma 6.01e-07), unit1=4.4355e-05..4.7158e-05(sigma 6.12e-07), unit2=4.4558e-05..4.7395e-05(sigma 6.31e-07), unit3=4.4383e-05..4.7445e-05(sigma 6.31e-07), unit4=4.4564e-05..4.6919e-05(sigma 5.98e-07), unit5=4.4535e-05..4.6848e-05(sigma 5.85e-07), unit6=4.4534e-05..4.7111e-05(sigma 5.99e-07), unit7=4.4524e-05..4.7189e-05(sigma 6.23e-07), unit_error_pct=-0.43741..0.91287(sigma 0.354) |
 | `signoff sim sweep/crossings.toml mismatch --corner ff_hot -j 1 --samples 30 --out build/sweep/mismatch.ff_hot` | exit 0 | 196 | mismatch: unit0=5.6909e-05..5.9852e-05(sigma 6.85e-07), unit1=5.7055e-05..5.9799e-05(sigma 6.77e-07), unit2=5.6963e-05..5.9977e-05(sigma 6.93e-07), unit3=5.6913e-05..6.0033e-05(sigma 6.93e-07), unit4=5.7043e-05..5.975e-05(sigma 6.77e-07), unit5=5.7061e-05..5.9653e-05(sigma 6.6e-07), unit6=5.6962e-05..5.978e-05(sigma 6.75e-07), unit7=5.705e-05..5.9837e-05(sigma 6.91e-07), unit_error_pct=-0.24151..0.51908(sigma 0.203) |
+
+Run on 2026-12-20 at commit 8f67698 with uncommitted changes, with signoff 1.6c. The netlist column of values.csv reads schematic, and signoff printed: Schematic of reference, mirror, drive, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4. The runs took 37.9 minutes on 4 cores.
+
+Every run with its command, from the project's root. Exit 1 means that a row was missed. The last column holds every figure that the run printed, as signoff listed it.
+
+| Command | Outcome | Time (s) | Printed figures |
+|---|---|---|---|
+| `signoff sim sweep/crossings.toml trim_spread --corner tt -j 2 --samples 30 --out build/sweep/trim_spread.tt` | exit 1 | 2276 | mismatch: trim_code=13..18(sigma 1.11), fs_trimmed_error_pct=-0.5804..0.6329(sigma 0.384), fs_untrimmed_error_pct=-1.928..3.4352(sigma 1.37), max_step_pct=1.299..1.3156(sigma 0.00461), min_step_pct=1.2776..1.297(sigma 0.00493), span_low_pct=-20.237..-19.992(sigma 0.0641), span_high_pct=19.957..20.235(sigma 0.0746); trim_code=16, fs_trimmed_error_pct=0.1022, fs_untrimmed_error_pct=0.1022, max_step_pct=1.2977, min_step_pct=1.2922, span_low_pct=-20.104, span_high_pct=20.066 |
