@@ -1,4 +1,4 @@
-BENCHES := settle charge levels trim mismatch pm startup power model inband
+BENCHES := settle charge levels trim mismatch pm startup power model inband noise
 VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 

@@ -154,12 +154,25 @@ its release must be synchronised to clk.
 Trim
 ----
 
-The unit current follows I_unit = Iref x (123 + 2k) / 154 for the trim code
-k from 0 to 31. Production trim measures Ip + In at level 4, 27 C and 1.8 V,
-bisects the five bits from the MSB, and takes the nearer of the result and its
-upper neighbour. The nominal step is 2/154 = 1.299 % of full scale. At tt the
-full scale runs from 321.1 uA at code 0 to 481.9 uA at code 31 (trim-curve
-run, ext).
+The trim is unary. A pfet copy of Iref feeds a diode of 103 nfet_01v8 cells,
+and the cells of a fixed part of 246 and of the legs that the code turns on
+sum into a pfet diode, whose cascoded copy feeds the unit input branch. The
+five pins drive a thermometer decode of kit cells, and code k turns on legs 1
+to k, each of four cells. The unit current follows
+
+    I_unit = Iref x (246 + 4k) / 308,   k = 0 to 31
+
+so every step is one leg, 4/308 = 1.2987 % of the code-centre current on
+paper, and the span is +/-20.13 % of it. The chain bends the law by 0.2 % to
+0.4 % of its span, which takes the measured steps to 1.2970 % to 1.2972 % at
+their largest and the span to about +/-20.07 % (trim bench). Production trim
+measures Ip + In at level 4, 27 C and 1.8 V, bisects the five bits from the
+MSB, and takes the nearer of the result and its upper neighbour.
+
+Every cell is two nfet_01v8 devices of 0.8/20 in series under a 0.42/1
+switch, 32 um2 of gate at gm/Id near 4. The cells take 493 x 32 um2 =
+15,800 um2 of gate with the 20 cells of the cascode bias. The trim array is
+not drawn yet, so its area with dummies and wiring is not known.
 
 The production codes are found once for each process corner and listed in the
 benches, so that every corner bench runs at the code that the trim procedure
@@ -174,13 +187,22 @@ gives its process.
      - ss
      - ff
    * - production code at 27 C, 1.8 V
-     - 15
-     - 26
-     - 4
+     - 16
+     - 27
+     - 5
    * - full-scale error at that code (%), ext, sign-off run
-     - -0.27
-     - +0.35
-     - +0.18
+     - +0.13
+     - +0.55
+     - +0.53
+   * - largest and smallest of the 31 steps (%), ext, sign-off run
+     - 1.2971, 1.2940
+     - 1.2972, 1.2943
+     - 1.2970, 1.2931
+   * - full scale at codes 0 and 31 against the code-centre value (%), ext,
+       sign-off run
+     - -20.096, +20.072
+     - -20.097, +20.075
+     - -20.093, +20.063
 
 Operating conditions
 --------------------

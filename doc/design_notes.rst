@@ -95,6 +95,70 @@ Unary law bent by the summing node
    scale), so more parts have a step over 1.3 % (see the trim spread in the
    datasheet).
 
+Headroom of the bias chain
+   The plan's headroom table was recomputed on the unary mirror and the new
+   op-amp: operating points at codes 0, 16 and 31, schematic, at each
+   corner's own supply and temperature (headroom runs of a development
+   bench). The table gives the least Vds - vdsat of the three codes. The
+   lower device of each cell and the cell switches run in triode by design,
+   and are left out.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Device
+        - tt (V)
+        - ss_cold (V)
+        - ff_hot (V)
+      * - MN0
+        - 0.483
+        - 0.187
+        - 0.806
+      * - MP0
+        - 0.473
+        - 0.690
+        - 0.194
+      * - copy of Iref into the cell diode
+        - 0.455
+        - 0.363
+        - 0.506
+      * - upper device of a cell, fixed part
+        - 0.377
+        - 0.198
+        - 0.526
+      * - summing diode and its copy
+        - 0.085
+        - 0.080
+        - 0.056
+      * - cascode of the sum
+        - 0.185
+        - 0.458
+        - -0.142
+      * - cascode of the copy
+        - 0.245
+        - 0.217
+        - 0.231
+      * - cascode of the unit input branch
+        - 0.247
+        - 0.305
+        - 0.184
+      * - source segment of the unit input branch
+        - 0.148
+        - 0.203
+        - 0.062
+      * - op-amp input pair
+        - 0.314
+        - 0.455
+        - 0.129
+      * - op-amp tail
+        - 0.459
+        - 0.206
+        - 0.728
+      * - drive block pass device
+        - 0.194
+        - 0.021
+        - 0.383
+
 Cascode bias of the pfet turnaround at ff_hot
    The gate of the pfet cascodes is set by a diode at four times the current
    density of the summing diode. Its gate voltage changes little over the

@@ -225,9 +225,11 @@ Cases from the drawn array and the model
      - At level 8 the bias chain's noise reaches Ip - In in full, and the
        .noise estimate is -71.2 dBFS in the fs/64 band at tt, against
        -84.4 dBFS at level 4.
-     - none yet: no row of the specification holds noise, and the estimate
-       is reported in the datasheet.
-     - ``make datasheet-noise``.
+     - the added mirrors run in strong inversion, the op-amp's input pair is
+       sized for its flicker noise, and two stretch rows print the estimate
+       at every corner; no row of the specification holds noise.
+     - stretch rows ``noise_level4`` (at most -90 dBFS) and ``noise_level8``
+       (at most -85 dBFS) of the noise bench; ``make datasheet-noise``.
 
 Cases from the review of the drawn design
 -----------------------------------------

@@ -38,54 +38,57 @@ are named under the table.
 
 | Figure | Limit | View | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| full-scale settling to 1 % from the falling clk edge (ns) | at most 3.0 (stretch 2.0) | ext | 1.665 | 2.148 | 1.457 |
+| full-scale settling to 1 % from the falling clk edge (ns) | at most 3.0 (stretch 2.0) | ext | 1.665 | 2.148 | 1.458 |
 | dip of X below its settled value in an edge, worst unit (V) | at most 0.05 | ext | 0.043 | 0.042 | 0.036 |
-| least saturation margin of the cascode through the edges, Vds - vdsat (V) | at least 0 | ext | 0.036 | 0.046 | 0.014 |
-| least saturation margin of either switch while it carries 5 uA or more, Vds - vdsat (V) | at least 0 | ext | 0.058 | 0.093 | 0.024 |
-| node X through the settle steps, lowest and highest (V) | | ext | 0.578, 0.717 | 0.545, 0.697 | 0.605, 0.723 |
-| level coefficient b of the transition charge, charge bench (fC/V) | within +/-10 | ext | **21.6** | **19.0** | **27.3** |
-| q_rise + q_fall common to the elements, charge bench (fC) | reported | ext | -0.128 | -0.203 | -0.075 |
-| in-band error, -6 dBFS sine, samples 1 and 2 (dBFS) | at most -85 (stretch -92) | model | -92.2, -89.6 | -90.9, -88.1 | -92.2, -90.0 |
+| least saturation margin of the cascode through the edges, Vds - vdsat (V) | at least 0 | ext | 0.037 | 0.046 | 0.013 |
+| least saturation margin of either switch while it carries 5 uA or more, Vds - vdsat (V) | at least 0 | ext | 0.058 | 0.093 | 0.027 |
+| node X through the settle steps, lowest and highest (V) | | ext | 0.578, 0.718 | 0.545, 0.697 | 0.604, 0.723 |
+| level coefficient b of the transition charge, charge bench (fC/V) | within +/-10 | ext | **21.6** | **19.0** | **27.6** |
+| q_rise + q_fall common to the elements, charge bench (fC) | reported | ext | -0.129 | -0.203 | -0.072 |
+| in-band error, -6 dBFS sine, samples 1 and 2 (dBFS) | at most -85 (stretch -92) | model | -91.4, -91.7 | -89.7, -89.4 | -91.8, -91.3 |
 | elements that change in a cycle, mean, both samples | | model | 4.000 | 4.000 | 4.000 |
-| mean of q_rise + q_fall over the elements, samples 1 and 2 (fC) | | model | -0.335, 0.180 | -0.424, 0.233 | -0.219, 0.211 |
-| spread of q_rise + q_fall over the elements, samples 1 and 2 (fC rms) | | model | 1.36, 1.78 | 2.04, 2.41 | 1.16, 1.57 |
-| model against transistors, worst of the nine settled levels (% FS) | at most 0.25 | model | 0.0032 | 0.0028 | 0.0031 |
-| mean q_rise + q_fall and mean b of the elements, nominal devices (fC, fC/V) | | model | -0.326, 15.1 | -0.444, 13.6 | -0.189, 19.2 |
-| switch-drive supply vhi at DC (V) | | ext | 1.367 | 1.424 | 1.265 |
-| switch-drive loop phase margin (deg) | at least 55 | ext | 71.0 | 91.0 | 68.1 |
-| switch-drive loop unity-gain frequency (MHz) | | ext | 3.32 | 2.83 | 3.25 |
-| switch-drive start-up after a 1 us and a 100 us ramp (us) | at most 10 | ext | 1.13, 0 | 0.92, 0 | 1.07, 0 |
-| full-scale error after trim, 27 C, 1.8 V (%) | within +/-2 | ext | -0.27 | +0.35 | +0.18 |
-| production trim code | | ext | 15 | 26 | 4 |
-| full-scale error at code 10000, 27 C, 1.8 V (%) | reported | ext | +1.04 | -11.01 | +18.36 |
-| largest nominal trim step (% of nominal) | at most 1.3 | | 1.299 | 1.299 | 1.299 |
-| measured MSB trim step, codes 15 to 16, nominal devices (% of nominal) | at most 1.3 | ext | **1.306** | **1.394** | **1.379** |
-| largest measured trim step, 30 mismatch samples, least to greatest (%) | at most 1.3 | ext | 1.313 to 1.662 | | |
-| unit-current mismatch sigma, 30 samples, Vth mismatch only (%) | at most 0.5 | ext | 0.244 | | |
-| reference loop phase margin (deg) | at least 55 | ext | 91.7 | 93.7 | 89.9 |
-| reference loop unity-gain frequency (MHz) | | ext | 1.83 | 1.86 | 1.74 |
-| reference current Iref (uA) | | ext | 49.97 | 45.35 | 55.04 |
-| power at 80 MHz, -6 dBFS modulator input (mW) | at most 2.5 | ext | 0.991 | | |
-| nine levels and ramp, worst settled level error (% FS) | at most 0.1 | ext | 0.0414 | 0.0324 | 0.0553 |
-| start-up after a 1 us and a 100 us supply ramp (us) | at most 10 | ext | 1.20, 0 | 1.02, 0 | 1.10, 0 |
+| mean of q_rise + q_fall over the elements, samples 1 and 2 (fC) | | model | -0.296, 0.364 | -0.454, 0.523 | -0.161, 0.424 |
+| spread of q_rise + q_fall over the elements, samples 1 and 2 (fC rms) | | model | 1.42, 1.61 | 1.97, 2.41 | 1.19, 1.29 |
+| model against transistors, worst of the nine settled levels (% FS) | at most 0.25 | model | 0.0032 | 0.0028 | 0.0032 |
+| mean q_rise + q_fall and mean b of the elements, nominal devices (fC, fC/V) | | model | -0.328, 15.0 | -0.450, 13.4 | -0.182, 19.5 |
+| switch-drive supply vhi at DC (V) | | ext | 1.367 | 1.424 | 1.261 |
+| switch-drive loop phase margin (deg) | at least 55 | ext | 71.0 | 91.0 | 68.2 |
+| switch-drive loop unity-gain frequency (MHz) | | ext | 3.33 | 2.83 | 3.16 |
+| switch-drive start-up after a 1 us and a 100 us ramp (us) | at most 10 | ext | 2.10, 0 | 2.08, 0 | 2.37, 0 |
+| full-scale error after trim, 27 C, 1.8 V (%) | within +/-2 | ext | +0.13 | +0.55 | +0.53 |
+| production trim code | | ext | 16 | 27 | 5 |
+| full-scale error at code 10000, 27 C, 1.8 V (%) | reported | ext | +0.13 | -11.92 | +17.12 |
+| nominal trim step of the law, 4/308 (% of the code-centre value) | | | 1.2987 | 1.2987 | 1.2987 |
+| largest of the 31 measured trim steps, nominal devices, 27 C, 1.8 V (%) | at most 1.3 | ext | 1.2971 | 1.2972 | 1.2970 |
+| smallest of the 31 measured trim steps, same runs (%) | | ext | 1.2940 | 1.2943 | 1.2931 |
+| full scale at codes 0 and 31 against the code-centre value, same runs (%) | at most -20, at least +20 | ext | -20.096, +20.072 | -20.097, +20.075 | -20.093, +20.063 |
+| largest trim step of each of 30 mismatch samples, least to greatest (%) | | ext | SPREAD | | |
+| unit-current mismatch sigma, 30 samples (%) | at most 0.5 | ext | 0.243 | | |
+| reference loop phase margin (deg) | at least 55 | ext | 93.2 | 106.2 | 80.0 |
+| reference loop unity-gain frequency (MHz) | | ext | 3.21 | 3.36 | 3.10 |
+| reference current Iref (uA) | | ext | 49.98 | 45.36 | 55.07 |
+| power at 80 MHz, -6 dBFS modulator input (mW) | at most 2.5 | ext | 1.389 | | |
+| nine levels and ramp, worst settled level error (% FS) | at most 0.1 | ext | 0.0414 | 0.0324 | 0.0571 |
+| start-up after a 1 us and a 100 us supply ramp (us) | at most 10 | ext | 3.33, 0 | 3.14, 0 | 3.65, 0 |
+| in-band output noise at level 4, 10 Hz to 1.25 MHz, estimate (dBFS) | stretch -90 | ext | -84.4 | -83.7 | -85.0 |
+| in-band output noise at level 8, same band, estimate (dBFS) | stretch -85 | ext | -73.3 | -72.8 | -73.8 |
 | selection logic, failed cycles of 67206, and unknown bits after reset | 0 | RTL | 0, 0 | | |
 | selection logic, mean elements changing a cycle on random levels | | RTL | 4.02 | | |
 | shaper after the stock flow, setup and hold slack at ss_n40C_1v60 and ff_n40C_1v95 with a 5 % derate (ns) | at least 0 | routed | 0.305, 0.134 | | |
 | shaper after the stock flow, routing violations | 0 | routed | 0 | | |
 
-The ext, model and RTL figures come from `signoff run signoff/elvane.toml` on
-commit 45646a6 on 2026-12-20 (signoff 1.6c), which simulates the array from
-its extracted layout and every other block from its schematic, and whose
-circuits, RTL and benches are those of this commit. The routed figures come
-from `bash flow/run.sh` with the placement density of this commit on the same
-RTL. The trim-step and mismatch figures at ss_cold and ff_hot of the sweep
-(`sweep/results.md`) were read on the latch before its write pull-ups and are
-not rerun. A start-up of 0 means that full scale was within 1 % before the
-ramp ended. The mismatch figure holds the threshold mismatch of the PDK alone,
-because the PDK models no current-factor mismatch. The level error and the
-charge figures are read on nominal devices. b misses its limit at every corner
-and stands in `signoff/pending`, and the design notes list the attempts. The
-settling stretch of 2.0 ns is missed at ss_cold.
+The ext, model, RTL and routed figures come from `signoff run
+signoff/elvane.toml` in the CI run of commit 9918317 on 2026-12-21 (signoff
+1.6c), which simulates the array from its extracted layout and every other
+block from its schematic, and whose circuits, RTL and benches are those of
+this commit. The trim spread comes from `make trim-spread` on the same
+circuits (SPREADRUN). A start-up of 0 means that full scale was within 1 %
+before the ramp ended. The level error, the trim and the charge figures are
+read on nominal devices. b misses its limit at every corner and stands in
+`signoff/pending`, and the design notes list the attempts. The settling
+stretch of 2.0 ns is missed at ss_cold, and the noise figures, which are
+estimates from .noise of the static circuit, miss their stretch rows at every
+corner.
 
 The model's figures come from the model and inband benches. Each simulates
 the whole DAC with the extracted array at its corner (and, for inband, in its
@@ -97,17 +100,21 @@ thermometer code held, and the inband bench runs the model in Icarus for
 65536 cycles of the second-order modulator through the shaper. In-band error
 is the power of y - (a + g v) in the fs/64 band, Hann window, with the
 fundamental and three bins on each side left out, against a full-scale sine.
-The in-band row is met in all six runs, with -88.1 dBFS at worst, and the
--92 dBFS stretch in two. Because every element changes about every second
+The in-band row is met in all six runs, with -89.4 dBFS at worst, and the
+-92 dBFS stretch in none. Because every element changes about every second
 cycle, neither the mean of q_rise + q_fall nor b follows the signal to first
 order. What remains comes from the spread of q_rise + q_fall over the
 elements, 1.2 fC to 2.4 fC rms, which threshold mismatch in the latches and
-drivers sets.
+drivers sets. The array is the first instance of the top level, so its
+mismatch draws do not move with the bias blocks. With the bias blocks first,
+the draws of the same circuits gave a spread of 2.7 fC to 4.3 fC rms and
+-83.7 dBFS at ss_cold sample 2, as the design notes record, so two samples a
+corner do not bound the in-band error of every part.
 
 The drawn array passes `signoff run signoff/array.toml` (SIGNOFF PASS): no
 DRC error in KLayout's deck or Magic's rules, an LVS match, and the planted
-layout fault caught by LVS, on commit 45646a6 on 2026-12-20. Its figures are
-below. The wiring capacitances were read on the layout before the
+layout fault caught by LVS, in the CI run of commit 9918317 on 2026-12-21.
+Its figures are below. The wiring capacitances were read on the layout before the
 make-before-break drivers and were not read again.
 
 | Figure | tt | ss_cold | ff_hot |
@@ -123,15 +130,6 @@ make-before-break drivers and were not read again.
 | distance of every unit's centroid from the matrix centre | 0.000 um |
 
 ![layout of the array](doc/array_layout.png)
-
-The measured MSB step of the trim law, between codes 15 and 16, is 1.306 %
-at tt, 1.394 % at ss_cold and 1.379 % at ff_hot on nominal devices, over the
-1.3 % of the specification, and 1.31 % to 1.66 % in every one of 30 mismatch
-samples at tt (`make trim-spread`, read before the latch gained its write
-pull-ups, which do not touch the bias path). The trim bench prints the
-nominal-device step at every corner for the `trim_step` row, which is listed
-in `signoff/pending`. These three figures come from the sign-off run of CI on
-commit d45055c, whose circuits are those of eda5332.
 
 ## Ports
 
