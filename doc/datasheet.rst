@@ -133,10 +133,10 @@ its release must be synchronised to clk.
    * - level setup time before the rising clk edge, ss_n40C_1v60 with a
        5 % derate
      - 3.45 ns
-     - routed, flow run
+     - routed, sign-off run
    * - level hold time after the rising clk edge
      - 0.01 ns
-     - routed, flow run
+     - routed, sign-off run
    * - sel valid after the rising edge
      - 0.5 ns to 5.5 ns
      - flow constraint, met in the routed shaper, sign-off run
@@ -258,78 +258,88 @@ run.
      - ext
      - 1.665
      - 2.148
-     - 1.457
+     - 1.458
      -
    * - nine levels and ramp through the shaper, worst settled level error (% FS)
      - at most 0.1
      - ext
      - 0.0414
      - 0.0324
-     - 0.0553
+     - 0.0571
      -
    * - full-scale error after trim, 27 C, 1.8 V (%)
      - within +/-2
      - ext
-     - -0.27
-     - +0.35
-     - +0.18
+     - +0.13
+     - +0.55
+     - +0.53
      -
    * - full-scale error at code 10000, 27 C, 1.8 V (%)
      - reported
      - ext
-     - +1.04
-     - -11.01
-     - +18.36
+     - +0.13
+     - -11.92
+     - +17.12
      -
    * - reference current Iref (uA)
      -
      - ext
-     - 49.97
-     - 45.35
-     - 55.04
+     - 49.98
+     - 45.36
+     - 55.07
      -
    * - unit-current mismatch sigma, 30 samples, Vth mismatch only (%)
      - at most 0.5
      - ext
-     - 0.244
+     - 0.243
      - 0.354
      - 0.203
-     - ss_cold and ff_hot from the sweep run
-   * - MSB trim step, codes 15 to 16, nominal devices (% of nominal)
+     - ss_cold and ff_hot from the sweep run of commit 84ab340
+   * - largest of the 31 trim steps, nominal devices, 27 C, 1.8 V (% of
+       the code-centre value)
      - at most 1.3
      - ext
-     - 1.306
-     - 1.394
-     - 1.379
-     - trim bench, sign-off run of commit d45055c
-   * - largest trim step, 30 mismatch samples, least to greatest (%)
-     - at most 1.3
+     - 1.2971
+     - 1.2972
+     - 1.2970
+     -
+   * - full scale at codes 0 and 31 against the code-centre value, same runs
+       (%)
+     - at most -20, at least +20
      - ext
-     - 1.313 to 1.662
+     - -20.096, +20.072
+     - -20.097, +20.075
+     - -20.093, +20.063
+     -
+   * - largest trim step of each of 30 mismatch samples, least to greatest
+       (%)
+     - reported
+     - ext
+     - 1.294 to 1.313
      -
      -
-     - sweep run
+     - trim-spread run
    * - in-band error against ideal levels, -6 dBFS sine, samples 1 and 2
        (dBFS); 4.000 elements change a cycle in every run
      - at most -85 (stretch -92)
      - model
-     - -92.2, -89.6
-     - -90.9, -88.1
-     - -92.2, -90.0
+     - -91.4, -91.7
+     - -89.7, -89.4
+     - -91.8, -91.3
      -
    * - mean of q_rise + q_fall over the elements, samples 1 and 2 (fC)
      -
      - model
-     - -0.335, 0.180
-     - -0.424, 0.233
-     - -0.219, 0.211
+     - -0.296, 0.364
+     - -0.454, 0.523
+     - -0.161, 0.424
      -
    * - spread of q_rise + q_fall over the elements, samples 1 and 2 (fC rms)
      -
      - model
-     - 1.36, 1.78
-     - 2.04, 2.41
-     - 1.16, 1.57
+     - 1.42, 1.61
+     - 1.97, 2.41
+     - 1.19, 1.29
      -
    * - model settled level against the transistors, worst of the nine levels
        (% FS)
@@ -337,21 +347,21 @@ run.
      - model
      - 0.0032
      - 0.0028
-     - 0.0031
+     - 0.0032
      -
    * - mean b of the elements from their toggles, nominal devices (fC/V)
      -
      - model
-     - 15.1
-     - 13.6
-     - 19.2
+     - 15.0
+     - 13.4
+     - 19.5
      -
    * - level coefficient b of the transition charge, charge bench (fC/V)
      - within +/-10
      - ext
      - **21.6**
      - **19.0**
-     - **27.3**
+     - **27.6**
      -
    * - level coefficient b, same bench (fC/V)
      -
@@ -363,24 +373,24 @@ run.
    * - q_rise + q_fall common to the elements, charge bench (fC)
      - reported
      - ext
-     - -0.128
+     - -0.129
      - -0.203
-     - -0.075
+     - -0.072
      -
    * - node X through the settle steps, lowest and highest (V)
      -
      - ext
-     - 0.578, 0.717
+     - 0.578, 0.718
      - 0.545, 0.697
-     - 0.605, 0.723
+     - 0.604, 0.723
      -
    * - least saturation margin of the cascode through the edges,
        Vds - vdsat (V)
      - at least 0
      - ext
-     - 0.036
+     - 0.037
      - 0.046
-     - 0.014
+     - 0.013
      -
    * - least saturation margin of either switch while it carries 5 uA or
        more, Vds - vdsat (V)
@@ -388,7 +398,7 @@ run.
      - ext
      - 0.058
      - 0.093
-     - 0.024
+     - 0.027
      -
    * - dip of X below its settled value in an edge, worst unit (V)
      - at most 0.05
@@ -400,73 +410,73 @@ run.
    * - reference loop phase margin (deg)
      - at least 55
      - ext
-     - 91.7
-     - 93.7
-     - 89.9
+     - 93.2
+     - 106.2
+     - 80.0
      -
    * - reference loop unity-gain frequency (MHz)
      -
      - ext
-     - 1.83
-     - 1.86
-     - 1.74
+     - 3.21
+     - 3.36
+     - 3.10
      -
    * - switch-drive supply vhi at DC (V)
      -
      - ext
      - 1.367
      - 1.424
-     - 1.265
+     - 1.261
      -
    * - switch-drive loop phase margin (deg)
      - at least 55
      - ext
      - 71.0
      - 91.0
-     - 68.1
+     - 68.2
      -
    * - switch-drive loop unity-gain frequency (MHz)
      -
      - ext
-     - 3.32
+     - 3.33
      - 2.83
-     - 3.25
+     - 3.16
      -
    * - start-up after a 1 us and a 100 us supply ramp (us)
      - at most 10
      - ext
-     - 1.20, 0
-     - 1.02, 0
-     - 1.10, 0
+     - 3.33, 0
+     - 3.14, 0
+     - 3.65, 0
      -
    * - switch-drive start-up after a 1 us and a 100 us ramp (us)
      - at most 10
      - ext
-     - 1.13, 0
-     - 0.92, 0
-     - 1.07, 0
+     - 2.10, 0
+     - 2.08, 0
+     - 2.37, 0
      -
    * - power at 80 MHz, -6 dBFS modulator input, shaper excluded (mW)
      - at most 2.5
      - ext
-     - 0.991
+     - 1.389
      -
      -
      -
    * - in-band output noise at level 4, 10 Hz to 1.25 MHz, estimate (dBFS)
-     - reported
+     - stretch -90
      - ext
      - -84.4
      - -83.7
-     - -84.9
-     - noise run
+     - -85.0
+     -
    * - in-band output noise at level 8, 10 Hz to 1.25 MHz, estimate (dBFS)
-     - reported
+     - stretch -85
      - ext
-     - -71.2
-     - -71.5
-     - -70.5
-     - noise run
+     - -73.3
+     - -72.8
+     - -73.8
+     -
    * - selection logic, failed cycles of 67206, and unknown bits after reset
      - 0
      - RTL
@@ -481,14 +491,14 @@ run.
      - 0.305, 0.134
      -
      -
-     - flow run
+     -
    * - shaper routing violations
      - 0
      - routed
      - 0
      -
      -
-     - flow run
+     -
 
 Figures in bold miss their limit. A start-up of 0 means that full scale was
 within 1 % before the ramp ended. Power is specified at tt alone. The
@@ -496,9 +506,9 @@ mismatch figures hold the threshold mismatch of the PDK alone, because the
 PDK models no current-factor mismatch. The level error and the charge and
 model benches are read on nominal devices, and the inband bench runs in two
 fixed-seed mismatch samples at each corner. The mismatch figures at ss_cold
-and ff_hot and the trim step in mismatch were read on the circuits of commit
-84ab340, before the latch gained its write pull-ups, which do not touch the
-bias path.
+and ff_hot were read on the circuits of commit 84ab340, before the latch
+gained its write pull-ups and before the unary trim, and are not rerun. The
+sign-off run is the CI run of commit 9918317 on 2026-12-21.
 
 The switch drivers make before they break, so one switch conducts through
 every edge. Node X dips by at most 43 mV in an edge, and the cascode and both
@@ -545,9 +555,10 @@ The in-band error of the model depends on the input level, and the
 specification's row holds it at -6 dBFS alone. ``make inband-curve`` runs the
 model with the shaper's transition tie-break and, for comparison, with ties
 to the lower index (tb/shaper_index_ties.sv), at inputs from -40 dBFS to
--1 dBFS. The element parameters are those that the sign-off run extracted for
-the inband bench at tt sample 1 and ss_cold sample 1, copied from its run
-folders.
+-1 dBFS. The element parameters are those that the sign-off run of commit
+45646a6 extracted for the inband bench at tt sample 1 and ss_cold sample 1,
+before the unary trim and the present mismatch draws. The curve was not run
+again on the present parameters.
 
 .. image:: plots/inband_curve.png
    :width: 90 %
@@ -629,8 +640,8 @@ captions name.
 .. figure:: plots/inband.png
 
    Spectrum of the error y - (a + g v) of the model in ss_cold sample 2, the
-   worst of the six in-band runs at -88.1 dBFS, and in tt sample 2, the
-   worse of the two runs at tt at -89.6 dBFS, in dBFS per bin against a
+   worst of the six in-band runs at -89.4 dBFS, and in tt sample 1, the
+   worse of the two runs at tt at -91.4 dBFS, in dBFS per bin against a
    full-scale sine, Hann window, 65536 cycles. The fs/64 band is shaded. The
    peak at the fundamental, 0.404 MHz, lies in the bins that the in-band
    figure leaves out. No harmonic of the fundamental stands above the shaped
@@ -648,8 +659,8 @@ captions name.
 .. figure:: plots/trim.png
 
    Full scale at each trim code (top) and the step between neighbouring codes
-   in % of the full scale at weight 154 (bottom), tt, 27 C, 1.8 V, nominal
-   devices. The MSB step, between codes 15 and 16, is the largest.
+   in % of the code-centre value (bottom), tt, 27 C, 1.8 V, nominal devices.
+   The steps shrink slowly with the code as the chain bends the law.
    Trim-curve run, ext.
 
 .. figure:: plots/noise.png
@@ -683,42 +694,42 @@ amplitude (283 uA rms).
    :header-rows: 1
    :widths: 40 20 20 20
 
-   * - Estimate, ext, noise run
+   * - Estimate, ext, sign-off run
      - tt
      - ss_cold
      - ff_hot
    * - level 4, in band (nA rms)
-     - 17.05
+     - 17.08
      - 18.39
-     - 16.03
+     - 15.85
    * - level 4, in band (dBFS)
-     - -84.40
+     - -84.38
      - -83.74
-     - -84.93
+     - -85.03
    * - level 4, density at 10 kHz (pA/rtHz)
-     - 40.5
+     - 40.6
      - 46.3
-     - 34.6
+     - 34.0
    * - level 4, density at 1 MHz (pA/rtHz)
      - 11.1
      - 11.2
-     - 11.3
+     - 11.2
    * - level 8, in band (nA rms)
-     - 78.15
-     - 75.38
-     - 84.21
+     - 61.04
+     - 64.71
+     - 57.49
    * - level 8, in band (dBFS)
-     - -71.17
-     - -71.49
-     - -70.52
+     - -73.32
+     - -72.81
+     - -73.84
    * - level 8, density at 10 kHz (pA/rtHz)
-     - 142.2
-     - 153.7
-     - 133.2
+     - 131.7
+     - 148.5
+     - 112.7
    * - level 8, density at 1 MHz (pA/rtHz)
-     - 57.9
-     - 53.2
-     - 64.9
+     - 40.0
+     - 40.2
+     - 40.2
 
 At level 4 four units steer to each output, so the noise of the bias chain
 (reference, mirror and cascode bias) reaches both outputs equally and cancels
@@ -735,40 +746,57 @@ the band edge.
    :header-rows: 1
    :widths: 52 16 16 16
 
-   * - Share of the noise power at level 8 (%), ext, noise run
+   * - Share of the noise power at level 8 (%), ext, sign-off run
      - tt
      - ss_cold
      - ff_hot
    * - reference
-     - 51.6
-     - 40.5
-     - 62.2
+     - 9.2
+     - 8.5
+     - 9.6
    * - of which the reference's op-amp
-     - 42.9
-     - 30.6
-     - 55.2
-   * - mirror
-     - 43.7
-     - 53.5
-     - 34.2
-   * - array
+     - 3.8
+     - 2.9
      - 4.8
-     - 6.0
-     - 3.6
+   * - mirror
+     - 83.0
+     - 83.5
+     - 82.8
+   * - of which the unit input branch (segments and cascode)
+     - 62.4
+     - 64.6
+     - 60.3
+   * - of which the trim chain (copy of Iref, cells, summing diode and copy)
+     - 20.6
+     - 18.9
+     - 22.5
+   * - array
+     - 7.8
+     - 8.1
+     - 7.6
    * - every res_high_po resistor
-     - 2.6
-     - 2.6
-     - 2.5
+     - 1.6
+     - 1.4
+     - 1.7
    * - flicker noise of every device
-     - 32.9
-     - 43.3
-     - 22.7
+     - 45.8
+     - 53.7
+     - 35.1
+
+The op-amp's share fell from 43 % at tt, when its input pair was 16/2 on
+10 uA with loads at gm/Id near 16, to 4 %. The trim chain runs in strong
+inversion, at gm/Id of 4 to 6 at tt. What dominates now is the unit input
+branch, whose noise reaches the output eight times over because the eight
+units copy it. A branch of four times the current and area would take about
+3 dB off the level-8 figure for about 0.27 mW, and the level-4 figure is
+set by the units of the array, so neither stretch aim can be met by the
+bias chain alone.
 
 The resistors make noise in these runs. With the 8 kohm reference resistor
-made noiseless, the in-band noise at level 8 loses a part of 12.5 nA rms at tt
-(11.9 nA at ss_cold and 13.0 nA at ff_hot), 2.5 % of its power. That part is
-the resistor's thermal noise, carried to the output with the reference
-current.
+made noiseless, the in-band noise at level 8 loses a part of 7.6 nA rms at tt
+(7.5 nA at ss_cold and 7.4 nA at ff_hot), 1.4 % to 1.7 % of its power. That
+part is the resistor's thermal noise, carried to the output with the
+reference current.
 
 Power by block
 --------------
@@ -821,36 +849,42 @@ are rounded, so they do not add up to exactly 100 %.
 Trim step in mismatch
 ---------------------
 
-The nominal step of the trim law, 2/154 = 1.299 %, lies just under the 1.3 %
-of the specification. On nominal devices the measured MSB step, between codes
-15 and 16, is 1.306 % at tt (trim-curve run, ext), and the trim bench reads
-1.394 % at ss_cold and 1.379 % at ff_hot, because the 32-finger leg and the
-smaller legs do not carry the same current a finger. The sweep run trimmed 30 fixed-seed mismatch samples at tt,
-each from its own 32 measured codes, on the circuits of commit 84ab340,
-before the latch gained its write pull-ups, which do not touch the bias path.
+The law's own step is 4/308 = 1.2987 %, and the chain bends it to 1.2970 % to
+1.2972 % at its largest on nominal devices (trim bench). The trim-spread run
+trimmed 30 fixed-seed mismatch samples at tt, each from its own 32 measured
+codes, on the circuits of commit 9918317.
 
 .. list-table::
    :header-rows: 1
    :widths: 40 15 15 15 15
 
-   * - Figure, tt, ext, sweep run
+   * - Figure, tt, ext, trim-spread run
      - Mean
      - Sigma
      - Least
      - Greatest
    * - full-scale error after trim (%)
-     - +0.111
-     - 0.351
-     - -0.659
-     - +0.672
+     - +0.016
+     - 0.328
+     - -0.624
+     - +0.632
    * - largest step between neighbouring codes (%)
-     - +1.474
-     - 0.104
+     - +1.304
+     - 0.004
+     - +1.294
      - +1.313
-     - +1.662
 
-All 30 of the 30 samples have a step above 1.3 %, the worst by 0.362 points.
-The 1.3 % step is met by design only, not in measured parts.
+27 of the 30 samples have a step over 1.3 %, the worst at 1.313 %. In these
+runs a leg of four cells carries the spread of a single cell, because the kit
+gives the copies of an instance with m = 4 one draw and does not scale it, so
+the spread of each step is about twice that of four independent cells. With
+independent cells the margin of 0.0028 % between the largest nominal step and
+the limit is still only about 1.5 standard deviations of a step, so most parts
+would have at least one of their 31 steps over 1.3 %. The binary trim before
+gave 1.313 % to 1.662 % in every sample. The span at code 0 runs from
+-20.25 % to -19.98 % and at code 31 from +19.95 % to +20.23 % over the
+samples, and 4 of the 30 span less than +/-20 % on one side, again with the
+fixed part and the legs drawn as single cells.
 
 Crossings of the specification's ranges
 ---------------------------------------
@@ -1016,33 +1050,38 @@ pending list, and the items below are not signed off.
      - State
    * - level coefficient b of the transition charge
      - Missed at every corner on the extracted array, 21.6 fC/V at tt, 19.0
-       at ss_cold and 27.3 at ff_hot, against +/-10 fC/V. The
+       at ss_cold and 27.6 at ff_hot, against +/-10 fC/V. The
        make-before-break drivers keep both switches conducting in
        saturation for about 0.5 ns of each edge, and the switches' barrier
        lowering splits the current by Vp - Vn in that time. With the
        transition tie-break of the shaper b no longer follows the signal to
        first order, and the in-band row is met. The attempts are listed in
        Design notes, Switch drive.
-   * - trim step
-     - 1.306 %, 1.394 % and 1.379 % at tt, ss_cold and ff_hot on nominal
-       devices, and 1.313 % to 1.662 % in all 30 mismatch samples at tt
-       (sweep run), over 1.3 %. The law's own ratio of 1.299 % leaves no room
-       for the legs' differences.
+   * - trim step in mismatch
+     - Met on nominal devices at every corner (1.2970 % to 1.2972 %), but 27
+       of 30 mismatch samples at tt have a step over 1.3 % (1.294 % to
+       1.313 %), and 4 of them span less than +/-20 % on one side. The law
+       steps by 1.2987 % to absorb the bend of the chain, which leaves little
+       room for the legs' mismatch. No row holds the spread.
    * - settling stretch
      - 2.148 ns at ss_cold against the 2.0 ns stretch, which gates nothing.
        The 3.0 ns row is met at every corner.
    * - in-band stretch
-     - -88.1 dBFS to -92.2 dBFS in the six runs against the -92 dBFS
+     - -89.4 dBFS to -91.8 dBFS in the six runs against the -92 dBFS
        stretch, which gates nothing. The -85 dBFS row is met in every run.
+       Another set of mismatch draws of the same circuits gave -83.7 dBFS at
+       ss_cold sample 2 (Design notes, Simulation), so the two samples a
+       corner do not bound every part.
    * - in-band error near full scale
      - No row of the specification holds it. At -3 dBFS input the model
        gives about -79 dBFS at tt sample 1 with either tie rule (see the
-       in-band curve below).
+       In-band error against input level).
    * - output noise
      - Not a row of the specification, and not in the model. The figures are
        estimates from .noise of the static circuit. At level 8 the estimate
-       is about -71 dBFS in band (-71.2 dBFS at tt, -71.5 at ss_cold and
-       -70.5 at ff_hot), which no row of the specification holds.
+       is -73.3 dBFS at tt, -72.8 at ss_cold and -73.8 at ff_hot, and at
+       level 4 -84.4, -83.7 and -85.0 dBFS, which miss the stretch rows of
+       -85 and -90 dBFS.
 
 Runs
 ----
@@ -1054,34 +1093,34 @@ Runs
    * - Run
      - Command and conditions
    * - sign-off run
-     - ``signoff run signoff/elvane.toml`` on commit 45646a6 on 2026-12-20,
-       signoff 1.6c, SIGNOFF OPEN. Its circuits, RTL and benches are those of
-       this datasheet. The flow of that run placed the shaper at the
-       platform's density of 0.60 (setup slack 0.399 ns, hold 0.144 ns, no
-       routing violation).
-   * - flow run
-     - ``bash flow/run.sh`` at placement density 0.45 on the RTL of commit
-       e52fe7c on 2026-12-20, which is that of this datasheet.
+     - ``signoff run signoff/elvane.toml`` in the CI run of commit 9918317
+       on 2026-12-21 (fresh clone, empty HOME, 8 cores), signoff 1.6c,
+       SIGNOFF OPEN with only ``charge_b`` pending. Its circuits, RTL and
+       benches are those of this datasheet, and it includes the stock flow at
+       placement density 0.45.
    * - schematic run
      - ``signoff sim signoff/elvane.toml charge --corner tt --schematic`` on
-       the circuits of this datasheet on 2026-12-20.
+       the circuits of commit 45646a6 on 2026-12-20, whose array and drivers
+       are those of this datasheet.
    * - array sign-off run
-     - ``signoff run signoff/array.toml`` on the circuits of commit eda5332
-       on 2026-12-20, SIGNOFF PASS, which gives the area of the drawn array.
+     - ``signoff run signoff/array.toml`` in the same CI run, SIGNOFF PASS,
+       which gives the area of the drawn array.
    * - sweep run
-     - ``make sweep`` and ``make trim-spread`` at commit 995ccf8 with
-       uncommitted changes on 2026-12-20, signoff 1.6c. The circuits of that
-       commit are those of commit 84ab340, before the latch gained its write
-       pull-ups. Its tables are the sweep results.
+     - ``make sweep`` at commit 995ccf8 with uncommitted changes on
+       2026-12-20, signoff 1.6c, on the circuits of commit 84ab340 before the
+       latch gained its write pull-ups and before the unary trim. The table
+       of full scale over temperature was run again on the unary trim (see
+       the sweep results). Its tables are the sweep results.
+   * - trim-spread run
+     - ``make trim-spread`` at commit be562f6 on 2026-12-21, whose circuits
+       are those of 9918317, 30 fixed-seed samples at tt.
    * - trim-curve run
-     - ``make trim-curve`` on the circuits of commit eda5332 on 2026-12-20,
-       the sweep's trim spread bench on nominal devices at tt. The bias path
-       has not changed since.
+     - ``make trim-curve`` on the circuits of commit 9918317 on 2026-12-21,
+       the sweep's trim spread bench on nominal devices at tt.
    * - noise run
-     - ``make datasheet-noise`` on the circuits of commit eda5332 on
-       2026-12-20, the noise bench at the three corners, with the latch
-       drivers before make-before-break. It was not repeated on the present
-       drivers, which the static .noise circuit holds in one state.
+     - ``make datasheet-noise`` on the circuits of commit 9918317 on
+       2026-12-21, the noise bench at the three corners. Its figures equal
+       those of the sign-off run.
    * - power-by-block run
      - ``make power-blocks`` on the circuits of commit eda5332 on
        2026-12-20, the power-by-block bench at tt over 128 cycles, 65 s,

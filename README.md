@@ -62,7 +62,7 @@ are named under the table.
 | largest of the 31 measured trim steps, nominal devices, 27 C, 1.8 V (%) | at most 1.3 | ext | 1.2971 | 1.2972 | 1.2970 |
 | smallest of the 31 measured trim steps, same runs (%) | | ext | 1.2940 | 1.2943 | 1.2931 |
 | full scale at codes 0 and 31 against the code-centre value, same runs (%) | at most -20, at least +20 | ext | -20.096, +20.072 | -20.097, +20.075 | -20.093, +20.063 |
-| largest trim step of each of 30 mismatch samples, least to greatest (%) | | ext | SPREAD | | |
+| largest trim step of each of 30 mismatch samples, least to greatest (%) | | ext | 1.294 to 1.313 | | |
 | unit-current mismatch sigma, 30 samples (%) | at most 0.5 | ext | 0.243 | | |
 | reference loop phase margin (deg) | at least 55 | ext | 93.2 | 106.2 | 80.0 |
 | reference loop unity-gain frequency (MHz) | | ext | 3.21 | 3.36 | 3.10 |
@@ -82,7 +82,9 @@ signoff/elvane.toml` in the CI run of commit 9918317 on 2026-12-21 (signoff
 1.6c), which simulates the array from its extracted layout and every other
 block from its schematic, and whose circuits, RTL and benches are those of
 this commit. The trim spread comes from `make trim-spread` on the same
-circuits (SPREADRUN). A start-up of 0 means that full scale was within 1 %
+circuits (commit be562f6, whose circuits are those of 9918317, on
+2026-12-21). 27 of its 30 samples have a step over 1.3 %, and the design
+notes say why the simulated spread of a leg is that of one cell. A start-up of 0 means that full scale was within 1 %
 before the ramp ended. The level error, the trim and the charge figures are
 read on nominal devices. b misses its limit at every corner and stands in
 `signoff/pending`, and the design notes list the attempts. The settling

@@ -45,9 +45,9 @@ Full-scale error in % of 400 uA at 1.8 V, with each process corner at its own lo
 
 | Corner | Code | -40 C | 27 C | 125 C |
 |---|---|---|---|---|
-| tt | 15 | +2.38 | -0.27 | -4.89 |
-| ss_cold | 26 | +2.91 | +0.35 | -4.79 |
-| ff_hot | 4 | +2.55 | +0.18 | -0.65 |
+| tt | 16 | +2.81 | +0.13 | -5.14 |
+| ss_cold | 27 | +3.15 | +0.55 | -4.75 |
+| ff_hot | 5 | +3.27 | +0.53 | -4.59 |
 
 ## Mismatch at the extreme corners
 
@@ -64,11 +64,11 @@ Every one of 30 fixed-seed mismatch samples at tt measures full scale at all 32 
 
 | Figure | Mean | Sigma | Least | Greatest |
 |---|---|---|---|---|
-| full-scale error after trim (%) | +0.144 | 0.384 | -0.580 | +0.633 |
-| largest step between neighbouring codes (%) | +1.306 | 0.005 | +1.299 | +1.316 |
+| full-scale error after trim (%) | +0.016 | 0.328 | -0.624 | +0.632 |
+| largest step between neighbouring codes (%) | +1.304 | 0.004 | +1.294 | +1.313 |
 
-26 of 30 samples have a largest step over 1.3 %, the worst at 1.316 %.
-On nominal devices the largest step is 1.298 %.
+27 of 30 samples have a largest step over 1.3 %, the worst at 1.313 %.
+On nominal devices the largest step is 1.297 %.
 
 ## Runs
 
@@ -137,3 +137,24 @@ Every run with its command, from the project's root. Exit 1 means that a row was
 | Command | Outcome | Time (s) | Printed figures |
 |---|---|---|---|
 | `signoff sim sweep/crossings.toml trim_spread --corner tt -j 2 --samples 30 --out build/sweep/trim_spread.tt` | exit 1 | 2276 | mismatch: trim_code=13..18(sigma 1.11), fs_trimmed_error_pct=-0.5804..0.6329(sigma 0.384), fs_untrimmed_error_pct=-1.928..3.4352(sigma 1.37), max_step_pct=1.299..1.3156(sigma 0.00461), min_step_pct=1.2776..1.297(sigma 0.00493), span_low_pct=-20.237..-19.992(sigma 0.0641), span_high_pct=19.957..20.235(sigma 0.0746); trim_code=16, fs_trimmed_error_pct=0.1022, fs_untrimmed_error_pct=0.1022, max_step_pct=1.2977, min_step_pct=1.2922, span_low_pct=-20.104, span_high_pct=20.066 |
+
+Run on 2026-12-21 at commit be562f6 with uncommitted changes, with signoff 1.6c. The netlist column of values.csv reads schematic, and signoff printed: Schematic of reference, mirror, drive, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4. The runs took 49.9 minutes on 4 cores.
+
+Every run with its command, from the project's root. Exit 1 means that a row was missed. The last column holds every figure that the run printed, as signoff listed it.
+
+| Command | Outcome | Time (s) | Printed figures |
+|---|---|---|---|
+| `signoff sim sweep/crossings.toml trim_spread --corner tt -j 2 --samples 30 --out build/sweep/trim_spread.tt` | exit 1 | 2994 | mismatch: trim_code=15..17(sigma 0.481), fs_trimmed_error_pct=-0.6243..0.6325(sigma 0.328), fs_untrimmed_error_pct=-0.9703..1.5708(sigma 0.574), max_step_pct=1.2943..1.3135(sigma 0.00367), min_step_pct=1.2774..1.299(sigma 0.00471), span_low_pct=-20.251..-19.983(sigma 0.0606), span_high_pct=19.949..20.229(sigma 0.0689); trim_code=16, fs_trimmed_error_pct=0.1262, fs_untrimmed_error_pct=0.1262, max_step_pct=1.2971, min_step_pct=1.294, span_low_pct=-20.096, span_high_pct=20.072 |
+
+Run on 2026-12-21 at commit be562f6 with uncommitted changes, with signoff 1.6c. The netlist column of values.csv reads schematic, and signoff printed: Schematic of reference, mirror, drive, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4 / Schematic of reference, mirror, drive, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_4 and 7 more. The runs took 2.0 minutes on 4 cores.
+
+Every run with its command, from the project's root. Exit 1 means that a row was missed. The last column holds every figure that the run printed, as signoff listed it.
+
+| Command | Outcome | Time (s) | Printed figures |
+|---|---|---|---|
+| `signoff sim sweep/crossings.toml crossing_trim --corner tt -j 1 --out build/sweep/trim.tt` | exit 0 | 92 | temp=27 vdd=1.8: trim_code=16, fs_trimmed_error_pct=0.1262, fs_untrimmed_error_pct=0.1262, max_step_pct=1.2971, min_step_pct=1.294, span_low_pct=-20.096, span_high_pct=20.072 |
+| `signoff sim sweep/crossings.toml crossing_trim --corner ss_cold -j 1 --out build/sweep/trim.ss_cold` | exit 0 | 95 | temp=27 vdd=1.8: trim_code=27, fs_trimmed_error_pct=0.5481, fs_untrimmed_error_pct=-11.921, max_step_pct=1.2972, min_step_pct=1.2943, span_low_pct=-20.097, span_high_pct=20.075 |
+| `signoff sim sweep/crossings.toml crossing_trim --corner ff_hot -j 1 --out build/sweep/trim.ff_hot` | exit 0 | 85 | temp=27 vdd=1.8: trim_code=5, fs_trimmed_error_pct=0.5299, fs_untrimmed_error_pct=17.119, max_step_pct=1.297, min_step_pct=1.2931, span_low_pct=-20.093, span_high_pct=20.063 |
+| `signoff sim sweep/crossings.toml fullscale --corner tt -j 1 --at vdd=1.8 --at temp=-40,27,125 --at trim_code=16 --out build/sweep/fullscale.tt` | exit 0 | 24 | temp=-40.0 trim_code=16.0 vdd=1.8: trim_code=16, full_scale_ua=411.22, fs_error_pct=2.8056; temp=27.0 trim_code=16.0 vdd=1.8: trim_code=16, full_scale_ua=400.5, fs_error_pct=0.12619; temp=125.0 trim_code=16.0 vdd=1.8: trim_code=16, full_scale_ua=379.45, fs_error_pct=-5.1367 |
+| `signoff sim sweep/crossings.toml fullscale --corner ss_cold -j 1 --at vdd=1.8 --at temp=-40,27,125 --at trim_code=27 --out build/sweep/fullscale.ss_cold` | exit 0 | 25 | temp=-40.0 trim_code=27.0 vdd=1.8: trim_code=27, full_scale_ua=412.61, fs_error_pct=3.153; temp=27.0 trim_code=27.0 vdd=1.8: trim_code=27, full_scale_ua=402.19, fs_error_pct=0.54807; temp=125.0 trim_code=27.0 vdd=1.8: trim_code=27, full_scale_ua=381.02, fs_error_pct=-4.7456 |
+| `signoff sim sweep/crossings.toml fullscale --corner ff_hot -j 1 --at vdd=1.8 --at temp=-40,27,125 --at trim_code=5 --out build/sweep/fullscale.ff_hot` | exit 0 | 21 | temp=-40.0 trim_code=5.0 vdd=1.8: trim_code=5, full_scale_ua=413.09, fs_error_pct=3.272; temp=27.0 trim_code=5.0 vdd=1.8: trim_code=5, full_scale_ua=402.12, fs_error_pct=0.52989; temp=125.0 trim_code=5.0 vdd=1.8: trim_code=5, full_scale_ua=381.63, fs_error_pct=-4.5915 |
