@@ -8,8 +8,8 @@
 * The diode, the fixed part and the 31 legs of four cells are all the same
 * cell, and the switches of the diode and the fixed part are held on.
 * The law steps by 1.2987 % because the summing node and the copies bend it
-* by 0.2 % to 0.4 % of the span, which brings the measured steps to the
-* middle of the window between 1.2903 % and 1.3 %.
+* by 0.2 % to 0.4 % of the span, which the planned 4/309 step could not
+* take and still span +/-20 %.
 
 * copy of iref into the cell diode
 xmpt vtn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=77 l=4 nf=154 ad=11.165 as=11.31 pd=121.66 ps=123.24 $ as mp0, 50 uA
