@@ -42,7 +42,8 @@ Unary law bent by the summing node
    turnaround had l = 4 um main devices under l = 1 um cascodes. On nominal
    devices at each corner's own supply and temperature it spanned -20.03 % to
    +19.99 % at tt, -20.00 % to +19.94 % at ss_cold and -19.98 % to +19.94 %
-   at ff_hot (``curve`` runs of a development bench, schematic), so the top
+   at ff_hot (dc sweeps of all 32 codes in a development bench that is not
+   kept in the project, schematic), so the top
    of the span missed at every corner. Three parts of the chain bend the law
    by similar amounts. The summing node falls by about 85 mV from code 0 to
    code 31, and the cells lose 0.05 % of their current with it. The cascodes
@@ -62,8 +63,8 @@ Unary law bent by the summing node
    assumed a straight chain. At each corner's own supply and temperature the
    law spans -20.10 % to +20.07 % at tt, -20.08 % to +20.04 % at ss_cold and
    -20.08 % to +20.05 % at ff_hot, with a largest step of 1.2961 % to
-   1.2971 % (``curve`` runs). The trim bench gives the margins below on
-   nominal devices at 27 C and 1.8 V.
+   1.2971 % (the same development bench). The trim bench gives the margins
+   below on nominal devices at 27 C and 1.8 V.
 
    .. list-table::
       :header-rows: 1
@@ -98,8 +99,8 @@ Unary law bent by the summing node
 Headroom of the bias chain
    The plan's headroom table was recomputed on the unary mirror and the new
    op-amp: operating points at codes 0, 16 and 31, schematic, at each
-   corner's own supply and temperature (headroom runs of a development
-   bench). The table gives the least Vds - vdsat of the three codes. The
+   corner's own supply and temperature (operating points printed by a
+   development bench that is not kept in the project). The table gives the least Vds - vdsat of the three codes. The
    lower device of each cell and the cell switches run in triode by design,
    and are left out.
 
@@ -752,6 +753,17 @@ Sign-off run time on a slow machine
    run of commit b8d1589 on a fresh clone then took 33 minutes on 8 cores and
    141 CPU-minutes. The flow ends last, because the sign-off starts it about
    ten minutes into the run.
+
+Sign-off time from the trim array
+   The unary trim adds about 400 devices to every whole-DAC run: the cells,
+   switches and turnaround of the mirror, and the 43 kit cells of the
+   decode, whose static nodes still cost a device evaluation at every time
+   step. A settle run at tt took 245 s against 142 s before, side by side on
+   the same machine. Without the decode it took 170 s, and without the legs
+   as well 130 s. The option bypass = 1 gave no gain (250 s). A clean CI run
+   of commit 9918317 took 44 minutes on 8 cores and 251 CPU-minutes, against
+   35 minutes and 143 CPU-minutes before, so a run pinned to two cores would
+   exceed 120 minutes until the sign-off is made cheaper.
 
 Logic
 -----
