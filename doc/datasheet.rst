@@ -817,34 +817,37 @@ there.
      - Power (mW)
      - Share (%)
    * - reference
-     - 0.1545
-     - 15.7
-   * - mirror
-     - 0.1347
-     - 13.7
+     - 0.1720
+     - 12.4
+   * - mirror, with the trim array and its decode
+     - 0.5127
+     - 36.9
    * - drive, with the latch drivers' pull-ups
-     - 0.2003
-     - 20.4
+     - 0.2077
+     - 15.0
    * - array, with vcm x (Ip + In)
-     - 0.4321
-     - 44.0
+     - 0.4351
+     - 31.3
    * - of which vcm x (Ip + In)
-     - 0.3590
-     - 36.5
+     - 0.3604
+     - 25.9
    * - sel buffers of the kit
-     - 0.0204
-     - 2.1
+     - 0.0148
+     - 1.1
    * - clock buffer of the kit
-     - 0.0410
-     - 4.2
+     - 0.0468
+     - 3.4
    * - total
-     - 0.9829
+     - 1.3891
      - 100
 
 The record holds the 128 whole clock cycles after reset, as the power bench's
-does, and both benches take time steps of at most 100 ps. The total is within
-0.002 % of the 0.983 mW of the power bench in the sign-off run. The shares
-are rounded, so they do not add up to exactly 100 %.
+does, and both benches take time steps of at most 100 ps. The total equals
+the 1.389 mW of the power bench in the sign-off run to four figures. The
+mirror takes 0.38 mW more than with the binary trim, because the cell diode
+(50 uA), the summed cells (150 uA at the centre) and the cascode bias of the
+turnaround (10 uA) are added. The shares are rounded, so they do not add up
+to exactly 100 %.
 
 Trim step in mismatch
 ---------------------
@@ -1122,7 +1125,6 @@ Runs
        2026-12-21, the noise bench at the three corners. Its figures equal
        those of the sign-off run.
    * - power-by-block run
-     - ``make power-blocks`` on the circuits of commit eda5332 on
-       2026-12-20, the power-by-block bench at tt over 128 cycles, 65 s,
-       with the earlier drivers and shaper. It was not repeated; the whole
-       power at tt is now 0.991 mW against 0.983 mW then.
+     - ``make power-blocks`` on the circuits of commit 9918317 on
+       2026-12-21, the power-by-block bench at tt over 128 cycles, 780 s
+       beside other runs.
