@@ -84,12 +84,12 @@ Findings on the plan
      - The nominal trim step of 2/154 = 1.2987 % lies just under 1.30 %, and
        MSB leg mismatch takes about half of all parts over it.
      - requirement met nominally only
-     - binary legs kept; the trim bench prints the largest nominal step and
-       the datasheet states that the step is met by design only.
-     - trim bench; ``make trim-spread`` measures every step in 30 mismatch
-       samples. The ``trim_step`` row reads the MSB step on nominal devices
-       at every corner (1.306 %, 1.394 % and 1.379 %), and it stands in
-       ``signoff/pending``.
+     - the binary legs were kept at first, and the MSB step measured 1.306 %,
+       1.394 % and 1.379 % on nominal devices. The trim is now unary (see
+       24 and 29), so no step depends on the difference of two groups.
+     - ``trim_step`` reads the largest of the 31 measured steps on nominal
+       devices at every corner; ``make trim-spread`` measures every step in
+       30 mismatch samples.
    * - 10
      - Resistor temperature figures used tc1 alone.
      - cosmetic

@@ -228,7 +228,7 @@ def read_trim_curve(path):
 
 def plot_trim(args):
     codes, full_scale = read_trim_curve(source(args.build / "trim_curve.txt"))
-    # steps in % of the current at weight 154, halfway between codes 15 and 16
+    # steps in % of the code-centre current, the mean of codes 15 and 16
     nominal = (full_scale[15] + full_scale[16]) / 2
     steps = 100 * np.diff(full_scale) / nominal
 
