@@ -84,8 +84,8 @@ block from its schematic, and whose circuits, RTL and benches are those of
 this commit. The trim spread comes from `make trim-spread` on the same
 circuits (commit be562f6, whose circuits are those of 9918317, on
 2026-12-21). 27 of its 30 samples have a step over 1.3 %, and the design
-notes say why the simulated spread of a leg is that of one cell. A start-up of 0 means that full scale was within 1 %
-before the ramp ended. The level error, the trim and the charge figures are
+notes say why the simulated spread of a leg is that of one cell. A start-up
+of 0 means that full scale was within 1 % before the ramp ended. The level error, the trim and the charge figures are
 read on nominal devices. b misses its limit at every corner and stands in
 `signoff/pending`, and the design notes list the attempts. The settling
 stretch of 2.0 ns is missed at ss_cold, and the noise figures, which are
