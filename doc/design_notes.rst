@@ -761,8 +761,10 @@ Sign-off time from the trim array
    step. A settle run at tt took 245 s against 142 s before, side by side on
    the same machine. Without the decode it took 170 s, and without the legs
    as well 130 s. The option bypass = 1 gave no gain (250 s). A clean CI run
-   of commit 9918317 took 44 minutes on 8 cores and 251 CPU-minutes, against
-   35 minutes and 143 CPU-minutes before, so a run pinned to two cores would
+   of commit ee4a82f took 48 minutes on 8 cores and 274 CPU-minutes, against
+   35 minutes and 143 CPU-minutes before. Each in-band run took 872 s to
+   953 s and each model run 855 s to 874 s, against about 400 s and 350 s,
+   and the power run 826 s against 298 s. A run pinned to two cores would
    exceed 120 minutes until the sign-off is made cheaper.
 
 Logic
