@@ -3,14 +3,14 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from trim import measure_curve, report, report_curve, trim_search  # noqa: E402
+from trim import measure_curve, report, report_curve, trimmed  # noqa: E402
 
 
 # the production procedure of benches/trim.py without its check against
 # benches/trim_codes.spice, because a crossing's code is the one found here
 def main():
     currents = measure_curve()
-    report(trim_search(lambda code: currents[code]))
+    report(trimmed(currents))
     report_curve(currents)
 
 

@@ -7,8 +7,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from elvane.spice import figures, run_ngspice  # noqa: E402
-from elvane.trim import CODES, TRIM_BITS, trim_search  # noqa: E402
-from elvane.trim_spread import curve_fault, curve_figures, logged_curve  # noqa: E402
+from elvane.trim import CODES, TRIM_BITS  # noqa: E402
+from elvane.trim_spread import curve_fault, curve_figures, logged_curve, trimmed  # noqa: E402
 
 CIRCUIT = """.include {header}
 .include {netlist}
@@ -58,7 +58,7 @@ def circuit(trims):
 
 
 def curve_deck():
-    drivers = [f"vcode code 0 0"]
+    drivers = ["vcode code 0 0"]
     for bit in range(TRIM_BITS):
         level = f"floor((v(code) + 0.5) / {2 ** bit}) - 2 * floor((v(code) + 0.5) / {2 ** (bit + 1)})"
         drivers.append(f"btrim{bit} trimv{bit} 0 v = {{vdd}} * ({level})")
@@ -108,7 +108,7 @@ def report_curve(currents):
 def main():
     # the production search reads its codes from the measured curve
     currents = measure_curve()
-    result = trim_search(lambda code: currents[code])
+    result = trimmed(currents)
     if report(result):
         print(f"largest_nominal_step_pct = {result.step_pct:.4f}")
     report_curve(currents)
