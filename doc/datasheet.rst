@@ -539,7 +539,7 @@ seven at outn and at outp, and fit q_rise, q_fall and b of each element by
 least squares. The model bench does this on nominal devices and compares the
 nine settled levels of the model with those of the transistors with each
 thermometer code held. The inband bench does it in each mismatch sample and
-runs the model in Icarus for 65536 cycles of the second-order test modulator
+runs the model in Verilator for 65536 cycles of the second-order test modulator
 through the shaper, with a -6 dBFS sine at its input.
 
 The in-band error is the power of y - (a + g v) in the fs/64 band (1.25 MHz),

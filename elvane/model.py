@@ -1,5 +1,6 @@
 import math
 import re
+import shutil
 import subprocess
 from dataclasses import dataclass
 from pathlib import Path
@@ -15,10 +16,26 @@ INDEX_TIES_SOURCES = ("tb/shaper_index_ties.sv", "tb/modulator.sv", "model/elvan
 CODES_SOURCES = ("model/elvane_model.sv", "tb/model_codes_tb.sv")
 RUN_SECONDS = 600
 
+# warnings stop the build. the record itself runs in about a second, so the
+# model code gets -O1 and the runtime library -O0 to keep the build short
+VERILATOR_FLAGS = (
+    "--binary",
+    "--timing",
+    "--timescale",
+    "1ns/1ps",
+    "-j",
+    "1",
+    "-MAKEFLAGS",
+    "OPT_FAST=-O1 OPT_SLOW=-O0 OPT_GLOBAL=-O0",
+)
+
 # the grammar of the model's own reader, so both refuse nan, inf and hex
 NUMBER = re.compile(r"[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?")
 INDEX = re.compile(r"[0-9]+")
-ALARM = re.compile(r"^\s*(FATAL|ERROR|WARNING)\b", re.MULTILINE)
+ALARMS = {
+    "icarus": re.compile(r"^\s*(FATAL|ERROR|WARNING)\b", re.MULTILINE),
+    "verilator": re.compile(r"^\s*(\[[^\]]*\]\s*)?%(Fatal|Error|Warning)\b", re.MULTILINE),
+}
 
 
 @dataclass(frozen=True)
@@ -163,25 +180,65 @@ def model_output(selects, elements, period, load):
     return output
 
 
-def simulate(top, sources, folder, plusargs, defines=()):
-    folder = Path(folder).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
+@dataclass(frozen=True)
+class Program:
+    simulator: str
+    top: str
+    sources: tuple
+    defines: tuple
+    command: tuple
+
+
+def require(tool):
+    if shutil.which(tool) is None:
+        raise RuntimeError(f"{tool} is not on the PATH")
+
+
+def icarus_commands(top, folder, defines):
+    require("iverilog")
+    require("vvp")
     program = folder / f"{top}.vvp"
     program.unlink(missing_ok=True)
+    build = ["iverilog", "-g2012", "-s", top, "-o", str(program)] + [f"-D{define}" for define in defines]
+    return program, build, ["vvp", "-n", str(program)]
+
+
+def verilator_commands(top, folder, defines):
+    require("verilator")
+    build_folder = folder / f"{top}.verilator"
+    shutil.rmtree(build_folder, ignore_errors=True)
+    program = build_folder / f"V{top}"
+    build = ["verilator", *VERILATOR_FLAGS, "--top-module", top, "-Mdir", str(build_folder)]
+    return program, build + [f"-D{define}" for define in defines], [str(program)]
+
+
+SIMULATORS = {"icarus": icarus_commands, "verilator": verilator_commands}
+
+
+def build(top, sources, folder, defines=(), simulator="icarus"):
+    if simulator not in SIMULATORS:
+        raise ValueError(f"simulator {simulator!r} is not one of {', '.join(SIMULATORS)}")
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    program, command, runner = SIMULATORS[simulator](top, folder, tuple(defines))
 
     compile_run = subprocess.run(
-        ["iverilog", "-g2012", "-s", top, "-o", str(program)]
-        + [f"-D{define}" for define in defines]
-        + [str(ROOT / source) for source in sources],
+        command + [str(ROOT / source) for source in sources],
         capture_output=True,
         text=True,
         timeout=RUN_SECONDS,
+        cwd=folder,
     )
-    if compile_run.returncode != 0:
-        raise RuntimeError(f"iverilog failed on {top}:\n{compile_run.stdout}{compile_run.stderr}")
+    if compile_run.returncode != 0 or not program.is_file():
+        raise RuntimeError(f"{command[0]} failed on {top}:\n{compile_run.stdout}{compile_run.stderr}")
+    return Program(simulator, top, tuple(sources), tuple(defines), tuple(runner))
 
+
+def execute(program, folder, plusargs):
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
     run = subprocess.run(
-        ["vvp", "-n", str(program)] + plusargs,
+        list(program.command) + plusargs,
         capture_output=True,
         text=True,
         timeout=RUN_SECONDS,
@@ -189,12 +246,16 @@ def simulate(top, sources, folder, plusargs, defines=()):
     )
     output = run.stdout + run.stderr
     if run.returncode != 0:
-        raise RuntimeError(f"vvp exited with {run.returncode} on {top}:\n{output}")
-    # $error and a warning of a file task leave the exit status at 0
-    alarm = ALARM.search(output)
+        raise RuntimeError(f"{program.simulator} exited with {run.returncode} on {program.top}:\n{output}")
+    # $error and a warning of a file task leave the exit status of vvp at 0
+    alarm = ALARMS[program.simulator].search(output)
     if alarm:
-        raise RuntimeError(f"vvp reported a problem on {top}:\n{output}")
+        raise RuntimeError(f"{program.simulator} reported a problem on {program.top}:\n{output}")
     return output
+
+
+def simulate(top, sources, folder, plusargs, defines=(), simulator="icarus"):
+    return execute(build(top, sources, folder, defines, simulator), folder, plusargs)
 
 
 def printed_figure(output, name):
@@ -206,7 +267,14 @@ def printed_figure(output, name):
     return float(values[0])
 
 
-def run_inband(parameters_path, folder, cycles=65536, amplitude=None, index_ties=False):
+def build_inband(folder, index_ties=False, simulator="verilator"):
+    if index_ties:
+        return build("inband_tb", INDEX_TIES_SOURCES, folder, ("SHAPER=shaper_index_ties",), simulator)
+    return build("inband_tb", INBAND_SOURCES, folder, (), simulator)
+
+
+def run_inband(parameters_path, folder, cycles=65536, amplitude=None, index_ties=False, simulator="verilator",
+               program=None):
     folder = Path(folder).resolve()
     record = folder / "inband.txt"
     record.unlink(missing_ok=True)
@@ -215,10 +283,15 @@ def run_inband(parameters_path, folder, cycles=65536, amplitude=None, index_ties
         if not 0 < amplitude <= ELEMENTS / 2:
             raise ValueError(f"amplitude {amplitude} is not above 0 and at most {ELEMENTS / 2} levels")
         plusargs.append(f"+amplitude={float(amplitude):.9g}")
-    if index_ties:
-        output = simulate("inband_tb", INDEX_TIES_SOURCES, folder, plusargs, ["SHAPER=shaper_index_ties"])
-    else:
-        output = simulate("inband_tb", INBAND_SOURCES, folder, plusargs)
+
+    # a program built once can serve many records of its own variant
+    sources = INDEX_TIES_SOURCES if index_ties else INBAND_SOURCES
+    if program is None:
+        program = build_inband(folder, index_ties, simulator)
+    elif program.top != "inband_tb" or program.sources != sources or program.simulator != simulator:
+        raise ValueError(f"the {program.simulator} program of {program.top} is not the in-band record asked for")
+    output = execute(program, folder, plusargs)
+
     try:
         levels, currents = read_record(record)
         transitions = printed_figure(output, "transitions_per_cycle")

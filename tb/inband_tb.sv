@@ -90,7 +90,7 @@ module inband_tb;
         $fatal(1, "inband_tb: the model has no valid output at %0t", $time);
       if ($countones(applied) != received)
         off_level++;
-      toggles += transitions;
+      toggles += longint'(transitions);
       $fwrite(file, "%0d %.9e\n", received, current);
     end
     $fclose(file);

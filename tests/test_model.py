@@ -1,3 +1,5 @@
+import re
+import shlex
 from dataclasses import replace
 from pathlib import Path
 
@@ -9,6 +11,7 @@ from elvane.inband import inband_dbfs, read_record
 from elvane.model import (
     CODES_SOURCES,
     Element,
+    build_inband,
     model_output,
     printed_figure,
     read_parameters,
@@ -19,7 +22,8 @@ from elvane.model import (
 )
 from test_inband import modulator_levels
 
-CASES = Path(__file__).parent / "cases"
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
 PERIOD = 12.5e-9
 LOAD = 100.0
 UNIT = 50e-6
@@ -61,6 +65,12 @@ def unequal_elements():
 
 def uniform(current=UNIT, q_rise=0.0, q_fall=0.0, b=0.0):
     return [Element(current, q_rise, q_fall, b)] * 8
+
+
+# one Verilator build serves the tests of the record, since each build takes about 20 s
+@pytest.fixture(scope="module")
+def program(tmp_path_factory):
+    return build_inband(tmp_path_factory.mktemp("inband_build"))
 
 
 def test_parameters_round_trip(tmp_path):
@@ -188,10 +198,10 @@ def test_bad_code_requests_fail(tmp_path, codes, hold):
         run_codes(CASES / "model_parameters.txt", tmp_path, codes, hold)
 
 
-def test_inband_record_follows_the_modulator(tmp_path):
+def test_inband_record_follows_the_modulator(tmp_path, program):
     path = tmp_path / "parameters.txt"
     write_parameters(path, PERIOD, LOAD, uniform())
-    levels, currents, _ = run_inband(path, tmp_path / "run", SHORT)
+    levels, currents, _ = run_inband(path, tmp_path / "run", SHORT, program=program)
 
     # the first recorded level is the one the modulator chose at phase WARM_UP - 1
     expected = modulator_levels(WARM_UP + SHORT)[WARM_UP - 1 :][:SHORT]
@@ -200,7 +210,7 @@ def test_inband_record_follows_the_modulator(tmp_path):
     assert inband_dbfs(levels, currents) < -200
 
 
-def test_inband_moves_with_b_and_charge(tmp_path):
+def test_inband_moves_with_b_and_charge(tmp_path, program):
     figures = {}
     cases = {
         "ideal": uniform(),
@@ -213,7 +223,7 @@ def test_inband_moves_with_b_and_charge(tmp_path):
         folder = tmp_path / name.replace(" ", "_")
         folder.mkdir()
         write_parameters(folder / "parameters.txt", PERIOD, LOAD, elements)
-        figures[name] = inband_dbfs(*run_inband(folder / "parameters.txt", folder, SHORT)[:2])
+        figures[name] = inband_dbfs(*run_inband(folder / "parameters.txt", folder, SHORT, program=program)[:2])
 
     assert figures["ideal"] < -200
     assert figures["ideal"] < figures["b 10"] < figures["b 40"]
@@ -224,22 +234,22 @@ def test_inband_moves_with_b_and_charge(tmp_path):
     assert figures["q 0.4"] - figures["q 0.1"] == pytest.approx(12.04, abs=0.5)
 
 
-def test_sign_of_b_does_not_hide_error(tmp_path):
+def test_sign_of_b_does_not_hide_error(tmp_path, program):
     figures = []
     for b in (20e-15, -20e-15):
         folder = tmp_path / f"b{b:+.0e}"
         folder.mkdir()
         write_parameters(folder / "parameters.txt", PERIOD, LOAD, uniform(b=b))
-        figures.append(inband_dbfs(*run_inband(folder / "parameters.txt", folder, SHORT)[:2]))
+        figures.append(inband_dbfs(*run_inband(folder / "parameters.txt", folder, SHORT, program=program)[:2]))
     assert figures[0] == pytest.approx(figures[1], abs=0.5)
     assert min(figures) > -100
 
 
-def test_zero_cycles_fail(tmp_path):
+def test_zero_cycles_fail(tmp_path, program):
     path = tmp_path / "parameters.txt"
     write_parameters(path, PERIOD, LOAD, uniform())
-    with pytest.raises(RuntimeError):
-        run_inband(path, tmp_path / "run", 0)
+    with pytest.raises(RuntimeError, match="%Fatal: .*cycles=0"):
+        run_inband(path, tmp_path / "run", 0, program=program)
 
 
 def test_error_line_fails_with_a_clean_exit(tmp_path):
@@ -248,15 +258,90 @@ def test_error_line_fails_with_a_clean_exit(tmp_path):
         simulate("model_error_top", ["tests/cases/model_error_top.sv"], tmp_path, [])
 
 
-def test_record_of_the_wrong_length_fails(tmp_path, monkeypatch):
+def test_error_line_fails_in_verilator(tmp_path):
+    with pytest.raises(RuntimeError, match="%Error: .*model_error_top"):
+        simulate("model_error_top", ["tests/cases/model_error_top.sv"], tmp_path, [], simulator="verilator")
+
+
+@pytest.mark.parametrize(
+    "output",
+    [
+        "[0] %Error: tb.sv:5: Assertion failed in tb: an error\n",
+        "[832026000] %Fatal: tb.sv:6: Assertion failed in tb\n",
+        "%Warning: tb.sv:9: a warning of a file task\n",
+    ],
+)
+def test_verilator_alarm_is_read(output):
+    assert model.ALARMS["verilator"].search("recorded_cycles = 4096\n" + output)
+
+
+def test_verilator_warning_stops_the_build(tmp_path):
+    with pytest.raises(RuntimeError, match="(?s)verilator failed on model_width_top.*WIDTHTRUNC"):
+        simulate("model_width_top", ["tests/cases/model_width_top.sv"], tmp_path, [], simulator="verilator")
+    assert simulate("model_width_top", ["tests/cases/model_width_top.sv"], tmp_path, []).startswith("narrow = 15")
+
+
+def test_missing_simulator_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    for simulator in ("icarus", "verilator"):
+        with pytest.raises(RuntimeError, match="is not on the PATH"):
+            run_inband(CASES / "model_parameters.txt", tmp_path / simulator, SHORT, simulator=simulator)
+
+
+def test_make_builds_with_the_same_flags():
+    makefile = (ROOT / "model" / "model.mk").read_text()
+    flags = re.search(r"^MODEL_VERILATOR_FLAGS := (.*)$", makefile, re.MULTILINE)
+    assert flags and tuple(shlex.split(flags.group(1))) == model.VERILATOR_FLAGS
+
+
+def test_unknown_simulator_fails(tmp_path):
+    with pytest.raises(ValueError, match="simulator 'xcelium'"):
+        run_inband(CASES / "model_parameters.txt", tmp_path, SHORT, simulator="xcelium")
+
+
+def test_program_of_another_variant_fails(tmp_path, program):
+    with pytest.raises(ValueError, match="not the in-band record"):
+        run_inband(CASES / "model_parameters.txt", tmp_path, SHORT, index_ties=True, program=program)
+    with pytest.raises(ValueError, match="not the in-band record"):
+        run_inband(CASES / "model_parameters.txt", tmp_path, SHORT, simulator="icarus", program=program)
+
+
+def test_verilator_record_matches_icarus(tmp_path):
+    records = {
+        (simulator, index_ties): run_inband(
+            CASES / "model_parameters.txt",
+            tmp_path / f"{simulator}_{index_ties}",
+            SHORT,
+            index_ties=index_ties,
+            simulator=simulator,
+        )
+        for simulator in ("icarus", "verilator")
+        for index_ties in (False, True)
+    }
+
+    # the record prints ten significant digits
+    for index_ties in (False, True):
+        levels, currents, transitions = records["verilator", index_ties]
+        icarus_levels, icarus_currents, icarus_transitions = records["icarus", index_ties]
+        assert np.array_equal(levels, icarus_levels)
+        assert np.all(np.abs(currents - icarus_currents) <= 1e-9 * np.abs(icarus_currents))
+        assert transitions == icarus_transitions
+
+    # the tie rules share the levels and differ in current, so the comparison can tell them apart
+    currents = records["verilator", False][1]
+    other = records["verilator", True][1]
+    assert np.any(np.abs(other - currents) > 1e-9 * np.abs(currents))
+
+
+def test_record_of_the_wrong_length_fails(tmp_path, monkeypatch, program):
     path = tmp_path / "parameters.txt"
     write_parameters(path, PERIOD, LOAD, uniform())
-    levels, *_ = run_inband(path, tmp_path / "run", 64 * 16)
+    levels, *_ = run_inband(path, tmp_path / "run", 64 * 16, program=program)
 
     # a record one line short of the cycles run
     monkeypatch.setattr(model, "read_record", lambda record: tuple(column[:-1] for column in read_record(record)))
     with pytest.raises(RuntimeError, match="cycles"):
-        run_inband(path, tmp_path / "again", 64 * 16)
+        run_inband(path, tmp_path / "again", 64 * 16, program=program)
     assert levels.size == 64 * 16
 
 
@@ -281,12 +366,12 @@ def test_missing_or_garbled_figure_fails(output):
         printed_figure(output, "transitions_per_cycle")
 
 
-def test_transitions_match_the_charge(tmp_path):
+def test_transitions_match_the_charge(tmp_path, program):
     # 1 fC on every rise and fall and ideal currents otherwise, so the mean
     # excess charge a cycle counts the transitions
     path = tmp_path / "parameters.txt"
     write_parameters(path, PERIOD, LOAD, uniform(q_rise=1e-15, q_fall=1e-15))
-    levels, currents, transitions = run_inband(path, tmp_path / "run", SHORT)
+    levels, currents, transitions = run_inband(path, tmp_path / "run", SHORT, program=program)
     counted = np.mean((currents - (2 * levels - 8) * UNIT) * PERIOD / 1e-15)
     assert transitions == pytest.approx(counted, abs=1e-3)
 
@@ -303,10 +388,10 @@ def tone_amplitude(levels):
 
 
 @pytest.mark.parametrize("amplitude, expected", [(None, 2.0), (1.0, 1.0), (3.0, 3.0)])
-def test_amplitude_reaches_the_modulator(tmp_path, amplitude, expected):
+def test_amplitude_reaches_the_modulator(tmp_path, program, amplitude, expected):
     path = tmp_path / "parameters.txt"
     write_parameters(path, PERIOD, LOAD, uniform())
-    levels, *_ = run_inband(path, tmp_path / "run", SHORT, amplitude=amplitude)
+    levels, *_ = run_inband(path, tmp_path / "run", SHORT, amplitude=amplitude, program=program)
     assert tone_amplitude(levels) == pytest.approx(expected, rel=0.03)
 
 

@@ -98,7 +98,7 @@ mismatch sample): the eight element currents at DC, then every element
 toggled against the other seven at outn and at outp, which gives q_rise,
 q_fall and b of each element by least squares. The model bench compares the
 nine settled levels of the model with those of the transistors with each
-thermometer code held, and the inband bench runs the model in Icarus for
+thermometer code held, and the inband bench runs the model in Verilator for
 65536 cycles of the second-order modulator through the shaper. In-band error
 is the power of y - (a + g v) in the fs/64 band, Hann window, with the
 fundamental and three bins on each side left out, against a full-scale sine.
@@ -230,7 +230,7 @@ Other targets:
 | `make trim-table` | finds the production trim codes again after a change to the bias |
 | `make sweep` | runs the shortest bench of each block at the crossings of the specification's ranges, full scale over temperature and mismatch at the extreme corners, and writes `sweep/results.md` |
 | `make trim-spread` | runs the trim procedure on 30 mismatch samples and adds the spread to `sweep/results.md` |
-| `make model` | compiles the real-number model's two benches in Icarus into `build/model` |
+| `make model` | compiles the real-number model's two benches in Icarus, and the in-band testbench in Verilator as well, into `build/model` |
 | `make flow` | runs the stock OpenROAD flow (sky130hd) on the shaper and prints its slacks and routing violations |
 | `make shaper-equivalence` | proves the shaper equal to a direct form of its rule from reset with SymbiYosys: k-induction, which covers every depth, and a bounded check of six cycles |
 | `make inband-curve` | the model's in-band error against input level, with the transition tie-break and with index ties, on the element parameters of the last sign-off run at tt and ss_cold sample 1; writes `doc/plots/inband_curve.png` and its table |
