@@ -767,6 +767,20 @@ Sign-off time from the trim array
    and the power run 826 s against 298 s. A run pinned to two cores would
    exceed 120 minutes until the sign-off is made cheaper.
 
+In-band record held by Icarus
+   Each in-band run spent 90 s to 120 s in Icarus on the 65536 recorded
+   cycles of the model. The record now runs in Verilator, built in the run
+   folder with one job, -O1 for the model code and -O0 for the runtime
+   library, which keeps the build near 20 s. Verilator warnings stop the
+   build, so the testbench widens the transition count before it sums it.
+   These figures come from the model with tests/cases/model_parameters.txt.
+   With the transition tie-break and with index ties, the two simulators
+   gave the same level in all 65536 cycles, and the printed currents
+   differed by 0 A at most. Icarus took 103 s and 20 s to run, and
+   Verilator took 22 s and 18 s to build and 1.1 s and 0.7 s to run. The
+   logic bench and the reset test stay in Icarus, and a test compares the
+   two simulators on 4096 cycles.
+
 Logic
 -----
 
