@@ -604,11 +604,86 @@ Level coefficient doubled by the overlap
    0.42/0.6) brought b back near its earlier value on the schematic but
    dipped X by 63 mV, so x_dip_v and b trade against each other in this
    driver. The extracted b is twice the schematic's, so the gate wiring,
-   which lengthens the overlap, counts as much as the circuit. Switches with
-   less barrier lowering (0.25 um long) are the next step and were not
-   tried. charge_b stays in signoff/pending. With the transition tie-break
-   in the shaper, b no longer follows the signal to first order, and the
-   in-band row is met (see Logic).
+   which lengthens the overlap, counts as much as the circuit. With the
+   transition tie-break in the shaper, b no longer follows the signal to
+   first order, and the in-band row is met (see Logic).
+
+   Switches with less barrier lowering were then tried: 16.8/0.25 in four
+   fingers, which keeps the W/L, and so the vdsat, of 10/0.15. The replica
+   switches of the drive and the saturation probes of the settle benches
+   followed the unit, and the drawn array passed DRC and LVS with them. The
+   figures below come from the extracted array, from one run of the charge
+   bench (b and q_sum) and one of the settle bench (the others) at each
+   corner, with the 10/0.15 switches rerun beside them.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 28 12 12 12 12 12 12
+
+      * - Figure
+        - tt 10/0.15
+        - tt 16.8/0.25
+        - ss_cold 10/0.15
+        - ss_cold 16.8/0.25
+        - ff_hot 10/0.15
+        - ff_hot 16.8/0.25
+      * - b_fc_per_v (fC/V, at most 10)
+        - 21.59
+        - 27.66
+        - 19.04
+        - 24.35
+        - 27.65
+        - 36.65
+      * - q_sum_fc (fC)
+        - -0.129
+        - -0.108
+        - -0.203
+        - -0.161
+        - -0.072
+        - -0.064
+      * - x_dip_v (V, at most 0.05)
+        - 0.043
+        - 0.067
+        - 0.042
+        - 0.068
+        - 0.036
+        - 0.059
+      * - cascode_margin_v (V, at least 0)
+        - 0.037
+        - 0.016
+        - 0.046
+        - 0.029
+        - 0.013
+        - -0.014
+      * - switch_margin_v (V, at least 0)
+        - 0.058
+        - 0.084
+        - 0.093
+        - 0.120
+        - 0.027
+        - 0.054
+      * - settle_ns (ns, at most 3)
+        - 1.665
+        - 1.674
+        - 2.148
+        - 2.220
+        - 1.458
+        - 1.478
+
+   The coefficient b rose by 28 % at tt and ss_cold and by 33 % at ff_hot, X
+   dipped by more than 50 mV at every corner, and the cascode left saturation
+   at ff_hot. Only the switch margin gained. The longer switches carry 2.8
+   times the gate area on the same drivers, so the hand-over slows more than
+   the barrier lowering falls. In the first edge of the charge bench at tt (a
+   copy of its deck that saved the gates and X of two units, not kept in the
+   project) the rising gate took 410 ps from 10 % to 90 % of vhi against 270
+   ps, and the falling gate 1.46 ns from 90 % to 10 % against 1.07 ns. The
+   10/0.25 switches lowered b on the schematic with the drivers of that time
+   (see Level coefficient over 10 fC/V with saturated switches), whose falling
+   gate did not wait for the rising one. The change was not kept. Because b
+   rose rather than fell, no variant of length or width was run, and the
+   levels, power and startup benches were not run on it. charge_b stays in
+   signoff/pending.
 
 Common transition charge from the drawn drivers
    q_rise + q_fall common to the elements is +0.064 fC on the schematic at tt
