@@ -47,12 +47,20 @@ trim-table: all
 	python benches/trim_table.py
 
 # the drawn array from its Magic script; a script error leaves no GDS, so the target fails
-layout: build/layout/array.gds
+layout: build/layout/array.gds build/layout/array_netlist.spice
 
 build/layout/array.gds: layout/array.tcl
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/array.tcl < /dev/null
 	test -s $@
+
+# the whole-DAC benches simulate the extraction with its fingers merged and its dummies dropped
+ARRAY_SCHEMATICS := circuits/array.spice circuits/unit.spice circuits/latch.spice
+
+build/layout/array_netlist.spice: build/layout/array.gds layout/netlist.py $(ARRAY_SCHEMATICS)
+	rm -f $@
+	signoff extract signoff/array.toml array
+	python layout/netlist.py build/extracted/array.spice $(ARRAY_SCHEMATICS) -o $@
 
 layout-plot: doc/array_layout.png
 

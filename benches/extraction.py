@@ -6,7 +6,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from elvane.extract import ELEMENTS, edge_times, element_parameters, select_sources, toggle_schedule  # noqa: E402
+from elvane.extract import ELEMENTS, edge_times, element_parameters, select_sources, toggle_codes, toggle_schedule  # noqa: E402
 from elvane.post import environment  # noqa: E402
 from elvane.spice import figures, run_ngspice  # noqa: E402
 from elvane.waveform import read_wrdata  # noqa: E402
@@ -79,13 +79,12 @@ def dc_deck():
     sources = "\n".join(f"vsel{bit} sels{bit} 0 dc 0\nrsel{bit} sels{bit} sel{bit} 100" for bit in range(ELEMENTS))
     vdd = float(environment("SIGNOFF_VDD"))
     control = [".control"]
-    for element in range(ELEMENTS):
+    for code in toggle_codes():
         for bit in range(ELEMENTS):
-            control.append(f"alter vsel{bit} dc = {vdd if bit == element else 0.0}")
-        control += ["op", f"let ip{element} = -i(vcmp)", f"let in{element} = -i(vcmn)",
-                    f"print ip{element} in{element}"]
+            control.append(f"alter vsel{bit} dc = {vdd if code >> bit & 1 else 0.0}")
+        control += ["op", f"let ip{code} = -i(vcmp)", f"let in{code} = -i(vcmn)", f"print ip{code} in{code}"]
     control += [".endc", ".end"]
-    return "elvane element currents at dc\n" + circuit("rclk 0 clk 100", sources) + "\n".join(control) + "\n"
+    return "elvane levels at dc\n" + circuit("rclk 0 clk 100", sources) + "\n".join(control) + "\n"
 
 
 def transient_control(schedule, name, reltol=TOGGLE_RELTOL):
@@ -108,14 +107,14 @@ def run_record(folder, title, schedule, name, reltol=TOGGLE_RELTOL):
     return read_wrdata(Path(folder) / f"{name}.dat")
 
 
-def dc_currents(folder):
+def dc_levels(folder):
     values = figures(run_ngspice(dc_deck(), folder, "currents"))
-    return {element: (values[f"ip{element}"], values[f"in{element}"]) for element in range(ELEMENTS)}
+    return {code: (values[f"ip{code}"], values[f"in{code}"]) for code in toggle_codes()}
 
 
 def extract(folder):
-    # element currents at dc, then each element toggled against all others at outn and at outp
-    dc = dc_currents(folder)
+    # levels at dc, then each element pulsed against all others at outn and at outp
+    dc = dc_levels(folder)
     record = run_record(folder, "elvane element toggles", toggle_schedule(), "toggles")
     return element_parameters(record, dc)
 

@@ -1,6 +1,6 @@
 import numpy as np
 
-from elvane.charge import applied_codes, edge_charge
+from elvane.charge import applied_codes
 from elvane.waveform import check_trace, clock_edges, column, window_mean
 
 ELEMENTS = 8
@@ -10,33 +10,60 @@ FULL_SCALE = ELEMENTS * UNIT
 PERIOD = 12.5e-9
 BAND = 0.25
 
-# cycles each code is held: an edge's charge is integrated from one period before it to one
-# period after, against the levels of the periods on either side, so three cycles a code
-WARMUP = 8
+# a warm-up, then each element pulsed high for one cycle against all others at outn and
+# low for one cycle against all others at outp, with one quiet cycle after each pulse
+WARMUP = 2
+TURN = 3
+QUIET = 1
 HOLD = 3
-TURN = 6
-TAIL = 2
-PERIODS_AFTER = 2
 
-# selects move 1 ns after the rising clk edge, with 100 ps edges
+# A driver's release node floats from the dc start until its element first falls, and an
+# element's first rise is 3.5 ps early, so every element moves once before the toggles.
+# Each background then opens with pulses of the last element that are not read, because
+# the pulses move the switch drive's working point, and the transient's departure from dc
+# settles only after about two of them.
+REFRESH = 1
+OPENING = 2
+
+# a window opens 0.25 ns before its select moves, 1 ns after the rising clk edge
 SELECT_DELAY = 1.0e-9
 SELECT_EDGE = 100e-12
+WINDOW_LEAD = PERIOD / 2 - SELECT_DELAY + 0.25e-9
+
+
+def toggle_plan():
+    # (code, cycles held, whether the edge into it is read)
+    plan = [(0, WARMUP, False), (FULL, REFRESH, False), (0, 1 + QUIET, False)]
+    for background in (0, FULL):
+        if background:
+            plan.append((FULL, TURN, False))
+        for _ in range(OPENING):
+            plan += [(background ^ 1 << (ELEMENTS - 1), 1, False), (background, 1 + QUIET, False)]
+        for element in range(ELEMENTS):
+            plan += [(background ^ 1 << element, 1, True), (background, 1 + QUIET, True)]
+    return plan
 
 
 def toggle_schedule():
-    # (code, cycles held); every element rises and falls against all others at outn, then at outp
-    schedule = [(0, WARMUP)]
-    for element in range(ELEMENTS):
-        schedule += [(1 << element, HOLD), (0, HOLD)]
-    schedule.append((FULL, TURN))
-    for element in range(ELEMENTS):
-        schedule += [(FULL ^ 1 << element, HOLD), (FULL, HOLD)]
-    schedule[-1] = (FULL, TAIL)
-    return schedule
+    return [(code, held) for code, held, _ in toggle_plan()]
+
+
+def read_cycles():
+    # the cycles whose opening edge is read
+    cycles, cycle = set(), 0
+    for _, held, read in toggle_plan():
+        if read:
+            cycles.add(cycle)
+        cycle += held
+    return cycles
+
+
+def toggle_codes():
+    return sorted({code for code, _ in toggle_schedule()})
 
 
 def level_schedule(hold=HOLD):
-    # the nine thermometer codes, each held, after the same warm-up as the toggles
+    # the nine thermometer codes, each held after the warm-up
     schedule = [(0, WARMUP)]
     schedule += [((1 << level) - 1, hold) for level in range(1, ELEMENTS + 1)]
     return schedule
@@ -89,9 +116,18 @@ def check_codes(record, schedule, period=PERIOD):
     return found
 
 
+def dc_level(dc, code):
+    # dc[code] = (ip, in) at that code with clk held low
+    ip, in_ = dc[code]
+    level = float(ip) - float(in_)
+    if not np.isfinite(level):
+        raise ValueError(f"the dc level of code {code:#04x} is not finite")
+    return level
+
+
 def element_currents(dc):
-    # dc[element] = (ip, in) with that element alone at outp; Ip is the element's own current
-    currents = np.array([dc[element][0] for element in range(ELEMENTS)], dtype=float)
+    # Ip with the element alone at outp is the element's own current
+    currents = np.array([dc[1 << element][0] for element in range(ELEMENTS)], dtype=float)
     if currents.shape != (ELEMENTS,) or not np.all(np.isfinite(currents)):
         raise ValueError("an element current is missing or not finite")
     return currents
@@ -102,39 +138,103 @@ def working(currents):
     return abs(total - FULL_SCALE) <= BAND * FULL_SCALE and bool(np.all(currents > 0))
 
 
-def toggle_charges(record, currents, period=PERIOD):
-    schedule = toggle_schedule()
-    edges = check_codes(record, schedule, period)
+def cycle_edges(record, schedule, period=PERIOD):
+    # the codes of every cycle, and the falling clk edge that starts each cycle after the first
+    check_codes(record, schedule, period)
+    time = column(record, "time")
+    falls = clock_edges(time, column(record, "clk"), "fall")
+    codes = [code for code, cycles in schedule for _ in range(cycles)]
+    edges = []
+    for cycle in range(1, len(codes) + 1):
+        index = np.argmin(np.abs(falls - cycle * period))
+        if abs(falls[index] - cycle * period) > period / 4:
+            raise ValueError(f"no falling clk edge near {cycle * period:.4g} s")
+        edges.append(falls[index])
+    return codes, np.array(edges)
+
+
+def window_excess(record, schedule, dc, period=PERIOD):
+    # charge of each cycle beyond the dc levels of the codes on either side of its edge; the
+    # window opens just before the select moves, so that it holds the whole of its edge, and
+    # Vp - Vn is the mean over the cycle itself
+    codes, edges = cycle_edges(record, schedule, period)
     time = column(record, "time")
     current = column(record, "ip") - column(record, "in")
     differential = column(record, "outp") - column(record, "outn")
     check_trace(time, current)
+    windows = []
+    for cycle in range(1, len(codes)):
+        edge, next_edge = edges[cycle - 1], edges[cycle]
+        start, stop = edge - WINDOW_LEAD, next_edge - WINDOW_LEAD
+        before, level = dc_level(dc, codes[cycle - 1]), dc_level(dc, codes[cycle])
+        ideal = before * WINDOW_LEAD + level * (stop - start - WINDOW_LEAD)
+        windows.append(
+            {
+                "cycle": cycle,
+                "before": codes[cycle - 1],
+                "code": codes[cycle],
+                "ideal": ideal,
+                "excess": window_mean(time, current, start, stop) * (stop - start) - ideal,
+                "differential": window_mean(time, differential, edge, next_edge),
+            }
+        )
+    return windows
 
-    edges_found = []
-    for index, edge in enumerate(edges):
-        before, after = schedule[index][0], schedule[index + 1][0]
-        rises, falls = after & ~before, before & ~after
-        if bin(rises | falls).count("1") != 1:
+
+def relative_offsets(windows):
+    # in a quiet cycle the excess is the transient's departure from dc, which grows with the
+    # output current, so it is kept as a share of the dc charge and drawn linearly between quiet cycles
+    quiet = [index for index, window in enumerate(windows) if window["code"] == window["before"]]
+    shares = {index: windows[index]["excess"] / windows[index]["ideal"] for index in quiet}
+    if any(abs(share) > BAND for share in shares.values()):
+        return None
+    offsets = dict(shares)
+    for index in range(len(windows)):
+        if index in shares:
             continue
+        before = [q for q in quiet if q < index]
+        after = [q for q in quiet if q > index]
+        if not before or not after:
+            continue
+        low, high = before[-1], after[0]
+        weight = (index - low) / (high - low)
+        offsets[index] = (1 - weight) * shares[low] + weight * shares[high]
+    return offsets
+
+
+def toggle_charges(record, dc, currents, period=PERIOD):
+    windows = window_excess(record, toggle_schedule(), dc, period)
+    offsets = relative_offsets(windows)
+    if offsets is None:
+        return None
+
+    edges = []
+    for index, window in enumerate(windows):
+        if window["cycle"] not in read_cycles():
+            continue
+        rises, falls = window["code"] & ~window["before"], window["before"] & ~window["code"]
+        if bin(rises | falls).count("1") != 1:
+            raise ValueError(f"cycle {window['cycle']} is read, but it moves more or less than one element")
+        if index not in offsets:
+            raise ValueError(f"cycle {window['cycle']} has no quiet cycle on both sides")
         element = (rises | falls).bit_length() - 1
-        charge, level_before, level_after = edge_charge(time, current, edge, period, PERIODS_AFTER)
-        step = level_after - level_before
-        wanted = 2 * currents[element] * (1 if rises else -1)
-        if abs(step - wanted) > BAND * 2 * UNIT:
+        charge = window["excess"] - offsets[index] * window["ideal"]
+        # a stuck or starved element leaves most of its step in the window
+        if abs(charge) > BAND * 2 * currents[element] * period:
             return None
-        edges_found.append(
+        edges.append(
             {
                 "element": element,
                 "rise": bool(rises),
                 "charge": charge,
-                "differential": window_mean(time, differential, edge - 2 * period, edge - period),
+                "differential": windows[index - 1]["differential"],
             }
         )
-    return edges_found
+    return edges
 
 
 def fit_element(edges):
-    # q = q_rise or q_fall + b (Vp - Vn) of the period before the edge
+    # q = q_rise or q_fall + b (Vp - Vn) of the cycle before the edge
     rows, charges = [], []
     for edge in edges:
         rows.append([1.0 if edge["rise"] else 0.0, 0.0 if edge["rise"] else 1.0, edge["differential"]])
@@ -152,7 +252,7 @@ def element_parameters(record, dc, period=PERIOD):
     currents = element_currents(dc)
     if not working(currents):
         return None
-    found = toggle_charges(record, currents, period)
+    found = toggle_charges(record, dc, currents, period)
     if found is None:
         return None
 

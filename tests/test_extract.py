@@ -10,6 +10,7 @@ from elvane.extract import (
     level_schedule,
     select_sources,
     settled_levels,
+    toggle_codes,
     toggle_schedule,
 )
 
@@ -28,7 +29,7 @@ def code_at(schedule, times):
     return codes[index]
 
 
-def synthetic(schedule, q_rise, q_fall, b, currents=CURRENTS, scale=1.0):
+def synthetic(schedule, q_rise, q_fall, b, currents=CURRENTS, scale=1.0, departure=None):
     # ideal element steps a fixed delay after each falling clk edge, settling exponentially,
     # with a short pulse of known charge on every edge
     edges, stop = edge_times(schedule)
@@ -44,7 +45,9 @@ def synthetic(schedule, q_rise, q_fall, b, currents=CURRENTS, scale=1.0):
     current = np.full(time.shape, sum((2 * (codes[0] >> i & 1) - 1) * currents[i] for i in range(ELEMENTS)))
     pulse_width = 0.1e-9
     for edge, before, after in zip(edges, codes[:-1], codes[1:]):
-        differential = -LOAD * sum((2 * (before >> i & 1) - 1) * currents[i] for i in range(ELEMENTS))
+        # Vp - Vn over the cycle before the edge, charges included, as the model takes it
+        previous = (time >= edge - PERIOD) & (time <= edge)
+        differential = -LOAD * np.trapezoid(current[previous], time[previous]) / PERIOD
         late = time - edge - DELAY
         for element in range(ELEMENTS):
             was, now = before >> element & 1, after >> element & 1
@@ -58,6 +61,12 @@ def synthetic(schedule, q_rise, q_fall, b, currents=CURRENTS, scale=1.0):
             extra += sign * 2 * currents[element] * (DELAY + SETTLE)
             centre = edge + DELAY + 1e-9
             current += extra * np.exp(-0.5 * ((time - centre) / pulse_width) ** 2) / (pulse_width * np.sqrt(2 * np.pi))
+
+    # a slow departure from the dc levels, as a share of the level in force
+    if departure is not None:
+        held = code_at(schedule, time)
+        level = sum((2 * (held >> i & 1) - 1) * currents[i] for i in range(ELEMENTS))
+        current += departure(time) * level
 
     ip_out = (total + current) / 2 * scale
     in_out = (total - current) / 2 * scale
@@ -76,8 +85,13 @@ def synthetic(schedule, q_rise, q_fall, b, currents=CURRENTS, scale=1.0):
 
 
 def dc_of(currents):
+    # ip and in at every code of the toggles
     total = currents.sum()
-    return {element: (currents[element], total - currents[element]) for element in range(ELEMENTS)}
+    levels = {}
+    for code in toggle_codes():
+        ip = sum(currents[i] for i in range(ELEMENTS) if code >> i & 1)
+        levels[code] = (ip, total - ip)
+    return levels
 
 
 def known_parameters():
@@ -97,6 +111,18 @@ def test_known_charges_and_coefficients_come_back():
         assert element["current"] == pytest.approx(CURRENTS[index])
         assert element["q_rise"] == pytest.approx(q_rise[index], abs=0.01e-15)
         assert element["q_fall"] == pytest.approx(q_fall[index], abs=0.01e-15)
+        assert element["q_rise"] + element["q_fall"] == pytest.approx(q_rise[index] + q_fall[index], abs=0.01e-15)
+        assert element["b"] == pytest.approx(b[index], abs=0.2e-15)
+
+
+def test_slow_departure_from_dc_is_taken_out():
+    q_rise, q_fall, b = known_parameters()
+    schedule = toggle_schedule()
+    _, stop = edge_times(schedule)
+    record = synthetic(schedule, q_rise, q_fall, b, departure=lambda time: 6e-5 * np.sin(np.pi * time / stop))
+    elements = element_parameters(record, dc_of(CURRENTS))
+    assert elements is not None
+    for index, element in enumerate(elements):
         assert element["q_rise"] + element["q_fall"] == pytest.approx(q_rise[index] + q_fall[index], abs=0.01e-15)
         assert element["b"] == pytest.approx(b[index], abs=0.2e-15)
 
@@ -163,7 +189,7 @@ def test_missing_dc_current_fails():
     q_rise, q_fall, b = known_parameters()
     record = synthetic(toggle_schedule(), q_rise, q_fall, b)
     dc = dc_of(CURRENTS)
-    del dc[5]
+    del dc[1 << 5]
     with pytest.raises(KeyError):
         element_parameters(record, dc)
 

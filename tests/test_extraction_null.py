@@ -10,7 +10,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 from extraction import CLOCK, LOADS, transient_control  # noqa: E402
 
-from elvane.extract import ELEMENTS, edge_times, element_parameters, select_sources, toggle_schedule  # noqa: E402
+from elvane.extract import ELEMENTS, edge_times, element_parameters, select_sources, toggle_codes, toggle_schedule  # noqa: E402
 from elvane.spice import run_ngspice  # noqa: E402
 from elvane.waveform import read_wrdata  # noqa: E402
 
@@ -35,7 +35,7 @@ def lag():
 
 
 def element_share(schedule, element, skew):
-    # fraction of the element's current at outp, rises held back by skew
+    # fraction of the element's current at outp, its rises held back by its own skew
     edges, stop = edge_times(schedule)
     state = schedule[0][0] >> element & 1
     times, values = [0.0], [float(state)]
@@ -56,8 +56,8 @@ def pwl(times, values):
     return " ".join(f"{time * 1e9:.6f}n {value:.9e}" for time, value in zip(times, values))
 
 
-def null_deck(schedule, skew):
-    shares = [element_share(schedule, element, skew) for element in range(ELEMENTS)]
+def null_deck(schedule, skews):
+    shares = [element_share(schedule, element, skews[element]) for element in range(ELEMENTS)]
     times = np.unique(np.concatenate([share[0] for share in shares]))
     # each current is a pwl voltage through the filter and a transconductance, at 1 V a
     # milliampere so that vntol does not limit the filter's accuracy
@@ -82,18 +82,25 @@ def null_deck(schedule, skew):
     )
 
 
-def extracted(folder, skew):
+def dc_levels():
+    levels = {}
+    for code in toggle_codes():
+        ip = sum(CURRENTS[element] for element in range(ELEMENTS) if code >> element & 1)
+        levels[code] = (ip, CURRENTS.sum() - ip)
+    return levels
+
+
+def extracted(folder, skews):
     schedule = toggle_schedule()
-    run_ngspice(null_deck(schedule, skew), folder, "null")
+    run_ngspice(null_deck(schedule, skews), folder, "null")
     record = read_wrdata(Path(folder) / "null.dat")
-    dc = {element: (CURRENTS[element], CURRENTS.sum() - CURRENTS[element]) for element in range(ELEMENTS)}
-    elements = element_parameters(record, dc)
+    elements = element_parameters(record, dc_levels())
     assert elements is not None
     return elements
 
 
 def test_symmetric_edges_sum_to_zero(tmp_path):
-    elements = extracted(tmp_path, 0.0)
+    elements = extracted(tmp_path, np.zeros(ELEMENTS))
     for index, element in enumerate(elements):
         assert abs(element["q_rise"] + element["q_fall"]) < TOLERANCE
         assert element["q_rise"] == pytest.approx(-2 * CURRENTS[index] * lag(), abs=0.5e-15)
@@ -102,9 +109,10 @@ def test_symmetric_edges_sum_to_zero(tmp_path):
 
 
 def test_late_rises_read_their_charge(tmp_path):
-    skew = 2e-12
-    elements = extracted(tmp_path, skew)
+    # every element late by its own skew, and all eight late together at the turn
+    skews = 1e-12 * (0.5 + 0.5 * np.arange(ELEMENTS))
+    elements = extracted(tmp_path, skews)
     for index, element in enumerate(elements):
-        known = -2 * CURRENTS[index] * skew
+        known = -2 * CURRENTS[index] * skews[index]
         assert element["q_rise"] + element["q_fall"] == pytest.approx(known, abs=TOLERANCE)
-        assert element["q_rise"] == pytest.approx(-2 * CURRENTS[index] * (lag() + skew), abs=0.5e-15)
+        assert element["q_rise"] == pytest.approx(-2 * CURRENTS[index] * (lag() + skews[index]), abs=0.5e-15)
