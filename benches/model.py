@@ -5,7 +5,8 @@ import numpy as np
 from extraction import LEVEL_RELTOL, extract, run_folder, run_record
 
 from elvane.extract import HOLD, PERIOD, level_schedule, settled_levels
-from elvane.model import run_codes, write_parameters
+from elvane.inband import inband_dbfs
+from elvane.model import run_codes, run_inband, write_parameters
 from elvane.post import report
 
 LOAD_OHMS = 100.0
@@ -57,6 +58,11 @@ def main():
         print(f"level{level}_transistor_ua = {transistor * 1e6:.4f}")
         print(f"level{level}_model_ua = {modelled * 1e6:.4f}")
     print(f"level_error_pct = {100 * np.max(np.abs(model - transistors)) / full_scale:.6g}")
+
+    # the in-band error of the nominal elements, from their charges alone
+    levels, currents, _ = run_inband(parameters, folder)
+    report("inband_nominal_dbfs", inband_dbfs(levels, currents),
+           "the fitted step is not within 25% of 100 uA a level, or the record holds too few levels")
 
 
 if __name__ == "__main__":

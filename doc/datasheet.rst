@@ -533,10 +533,13 @@ through the number of transitions in each cycle. The shaper keeps that number
 at four in every cycle, so it does not.
 
 The parameters are extracted from the ext view at each corner. The model
-bench and the inband bench simulate the whole DAC, first with the eight
-element currents at DC and then with every element toggled against the other
-seven at outn and at outp, and fit q_rise, q_fall and b of each element by
-least squares. The model bench does this on nominal devices and compares the
+bench and the inband bench simulate the whole DAC, first at DC with each code
+of the toggle schedule held, and then in a transient that moves all eight
+elements once and pulses every element for one cycle against the other seven
+at outn and at outp, with a quiet cycle after each pulse. The charge of each
+edge is read over its own cycle against the DC levels, less the transient's
+slow departure from DC that the quiet cycles show, and q_rise, q_fall and b
+of each element are fitted to its four edges by least squares. The model bench does this on nominal devices and compares the
 nine settled levels of the model with those of the transistors with each
 thermometer code held. The inband bench does it in each mismatch sample and
 runs the model in Verilator for 65536 cycles of the second-order test modulator

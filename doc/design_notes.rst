@@ -696,8 +696,36 @@ Common transition charge from the drawn drivers
    element changes about every second cycle whatever the signal, so the
    common part no longer becomes in-band error.
 
+Release node floats until the element first falls
+   The node between the gn pull-down and its release device (rn, and rp on
+   the other side) is driven only while its element moves. From the dc
+   operating point rn sits at +21 mV, and after the first fall it is left at
+   -48 mV by the falling gp that turns the release device off, where it stays
+   until the next fall (tt, probed in a toggle transient). An element whose
+   rn still holds the dc value rises 3.5 ps later, which is 0.35 fC of
+   q_rise, so the first rise of each element after the start of a run is not
+   the rise of a working DAC. In operation every element falls within a few
+   cycles, so the refreshed state is the one that counts, and the extraction
+   moves every element once before it reads any edge. A leaker on rn and rp
+   would remove the memory, and was not tried.
+
 Layout
 ------
+
+Whole-DAC runs on every finger of the extraction
+   Magic extracts every finger of the nf = 4 cascodes and switches as a
+   device of its own and keeps the 28 shorted dummies, so the extracted array
+   held 348 transistors against 276 in the schematic. layout/netlist.py
+   merges the fingers of each schematic device back into one device, drops
+   the shorted dummies and keeps all 981 capacitors, and the whole-DAC benches
+   simulate that netlist (248 transistors). The array's own sign-off keeps
+   Magic's netlist. A toggle transient ran 18 % faster in CPU time side by
+   side, and the settle bench at tt gave the same figures to the printed
+   digits (1.665 ns, x_dip 0.043 V, cascode margin 0.0366 V, switch margin
+   0.0579 V). The nominal element currents moved by at most 4.4 nA (ff_hot).
+   The mismatch draws are taken per device in netlist order, so the mismatch
+   samples of the in-band and mismatch benches are other draws than on
+   Magic's netlist, with the same statistics.
 
 Finger width read as total width
    Magic's device generator takes w per finger, while the schematic gives the
@@ -855,6 +883,267 @@ In-band record held by Icarus
    Verilator took 22 s and 18 s to build and 1.1 s and 0.7 s to run. The
    logic bench and the reset test stay in Icarus, and a test compares the
    two simulators on 4096 cycles.
+
+Element extraction over 109 cycles
+   The model bench and every in-band run toggled each element alone against
+   all others at outn and then at outp, with each code held three cycles so
+   that an edge could be read against settled levels on both sides: 109
+   cycles at reltol 1e-5, about 720 s of each 900 s in-band run in CI. The
+   toggles now pulse each element for one cycle against each background,
+   with one quiet cycle after each pulse, in 68 cycles in all. A window a
+   cycle opens 0.25 ns before the select of its edge moves, so that it holds
+   the whole edge. Its charge is read against the dc levels of the codes on
+   either side, from a dc run of the 18 codes of the schedule, less the
+   transient's departure from dc, which the quiet cycles give as a share of
+   their dc charge and which is drawn linearly between them. q_rise, q_fall
+   and b come from the four edges of each element by least squares as
+   before, with Vp - Vn the mean over the cycle before the edge, as the
+   model takes it.
+
+   The departure is not small. The switch drive's working point moves with
+   the rate of edges, and with an edge in two of every three cycles the
+   transient sits 56 ppm of full scale (22 nA) beyond dc at tt, against
+   11 nA with an edge every third cycle. Eight edges at once lift it to
+   390 ppm, and it settles through about two single pulses with an
+   undershoot. Every element therefore moves once, all together, after a
+   two-cycle warm-up (see Release node floats until the element first
+   falls), and each background opens with two pulses of element 7 that are
+   not read. A turn of eight edges separates the backgrounds, as before.
+   The first element read after the opening still sees the tail of that
+   settling, and its b reads up to 1.4 fC/V above the others' at ff_hot on
+   nominal devices.
+
+   The table compares the old and the new extraction on the same netlist
+   (Magic's) and the same mismatch sample (sample 1 of each corner), the old
+   from the CI run of commit ee4a82f and the new from ``signoff sim`` runs of
+   the in-band bench on 2026-12-21, both on the extracted array.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 12 8 14 14 14 14 12 12
+
+      * - Corner
+        - Element
+        - I, before (uA)
+        - I, after (uA)
+        - q_sum, before (fC)
+        - q_sum, after (fC)
+        - b, before (fC/V)
+        - b, after (fC/V)
+      * - tt
+        - 0
+        - 49.9705
+        - 49.9705
+        - -0.207
+        - -0.047
+        - 16.56
+        - 17.82
+      * - 
+        - 1
+        - 50.1229
+        - 50.1229
+        - -0.416
+        - -0.171
+        - 14.77
+        - 18.03
+      * - 
+        - 2
+        - 50.1555
+        - 50.1555
+        - 0.915
+        - 1.131
+        - 14.46
+        - 17.04
+      * - 
+        - 3
+        - 49.9817
+        - 49.9817
+        - -2.395
+        - -2.262
+        - 14.29
+        - 16.74
+      * - 
+        - 4
+        - 50.1915
+        - 50.1915
+        - -1.789
+        - -1.625
+        - 14.38
+        - 16.42
+      * - 
+        - 5
+        - 49.8863
+        - 49.8863
+        - -1.405
+        - -1.161
+        - 14.63
+        - 17.14
+      * - 
+        - 6
+        - 50.1097
+        - 50.1097
+        - 2.029
+        - 2.257
+        - 14.70
+        - 17.11
+      * - 
+        - 7
+        - 49.8887
+        - 49.8887
+        - 0.904
+        - 1.063
+        - 15.27
+        - 17.18
+      * - ss_cold
+        - 0
+        - 50.9950
+        - 50.9950
+        - -0.344
+        - -0.238
+        - 15.28
+        - 16.03
+      * - 
+        - 1
+        - 51.1837
+        - 51.1837
+        - -0.387
+        - -0.113
+        - 12.93
+        - 16.50
+      * - 
+        - 2
+        - 51.2217
+        - 51.2217
+        - 1.430
+        - 1.604
+        - 13.34
+        - 15.73
+      * - 
+        - 3
+        - 51.0122
+        - 51.0122
+        - -3.402
+        - -3.258
+        - 12.67
+        - 16.17
+      * - 
+        - 4
+        - 51.2647
+        - 51.2647
+        - -2.179
+        - -2.006
+        - 13.04
+        - 15.75
+      * - 
+        - 5
+        - 50.8962
+        - 50.8962
+        - -2.258
+        - -2.063
+        - 13.82
+        - 16.67
+      * - 
+        - 6
+        - 51.1657
+        - 51.1657
+        - 2.913
+        - 3.153
+        - 13.40
+        - 16.11
+      * - 
+        - 7
+        - 50.9001
+        - 50.9001
+        - 0.595
+        - 0.812
+        - 13.20
+        - 15.98
+      * - ff_hot
+        - 0
+        - 47.8686
+        - 47.8686
+        - 0.036
+        - 0.081
+        - 20.64
+        - 20.97
+      * - 
+        - 1
+        - 47.9839
+        - 47.9839
+        - -0.449
+        - -0.189
+        - 19.87
+        - 21.51
+      * - 
+        - 2
+        - 48.0131
+        - 48.0131
+        - 0.770
+        - 0.860
+        - 19.17
+        - 20.43
+      * - 
+        - 3
+        - 47.8710
+        - 47.8710
+        - -1.718
+        - -1.657
+        - 18.94
+        - 19.92
+      * - 
+        - 4
+        - 48.0433
+        - 48.0433
+        - -1.673
+        - -1.610
+        - 18.82
+        - 19.09
+      * - 
+        - 5
+        - 47.7950
+        - 47.7950
+        - -0.985
+        - -0.830
+        - 19.07
+        - 20.29
+      * - 
+        - 6
+        - 47.9771
+        - 47.9771
+        - 1.686
+        - 1.821
+        - 19.29
+        - 20.30
+      * - 
+        - 7
+        - 47.7948
+        - 47.7948
+        - 1.042
+        - 1.111
+        - 19.31
+        - 19.94
+
+   The element currents are the same dc figures. q_rise + q_fall moved by
+   +0.11 fC to +0.27 fC at tt and ss_cold and by +0.05 fC to +0.26 fC at
+   ff_hot, and b by +1.3 fC/V to +3.3 fC/V at tt and ss_cold and by
+   +0.3 fC/V to +1.6 fC/V at ff_hot, and the shift of q_rise + q_fall was
+   common to the elements within 0.06 fC at tt and 0.11 fC at the other
+   corners. That is more than the null test's bound, and
+   its cause is the rise against all others at outn, which the old schedule
+   read as the first rise of each element in the run, 0.35 fC early. With
+   every rise in the working state the four edges of an element also fit the
+   model better: the largest residual of the fit fell from 0.007 fC to
+   0.12 fC over the six old runs to 0.002 fC to 0.038 fC. The in-band figures
+   of samples 1 and 2 moved from -91.4 and -91.7 dBFS to -91.8 and
+   -90.2 dBFS at tt, from -89.7 and -89.4 dBFS to -90.2 and -88.4 dBFS at
+   ss_cold, and from -91.8 and -91.3 dBFS to -91.9 and -90.6 dBFS at ff_hot.
+   The null test on ideal steps runs on the new schedule, with each element
+   late by its own 0.5 ps to 4 ps and all eight moving together at the
+   refresh and the turn, and reads q_rise + q_fall within 0.0014 fC of the
+   known charge, and within 4e-7 fC on symmetric steps. A synthetic record
+   with a slow departure of up to 60 ppm returns its charges within
+   0.01 fC. An in-band run took 487 s at tt on a loaded machine, against
+   872 s to 953 s in CI: 61 s of dc, 404 s of toggles and 22 s of Verilator.
 
 Logic
 -----

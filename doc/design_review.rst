@@ -302,3 +302,31 @@ Cases from the review of the drawn design
        (247 + 4k)/309 could not absorb, as the design notes record.
      - ``trim_step``, ``trim_span_low`` and ``trim_span_high`` at every
        corner.
+
+Cases from the review of the return-to-split mode and the 17-level version
+--------------------------------------------------------------------------
+
+Findings 30 to 33 are covered with the return-to-split mode and the 17-level
+version, which are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 30 26
+
+   * - No.
+     - Failing case
+     - Fix
+     - Covered by
+   * - 34
+     - At the extraction of that time (each element toggled alone over 109
+       cycles, 315 s of a 422 s in-band run) the return-to-split rows add
+       about 31 CPU-minutes and the 17-level version in both modes about 335
+       more, while a 2-core machine must finish CI within 120 minutes, and
+       the N = 8 flow already took 17 minutes.
+     - the toggles pulse each element for one cycle in 68 cycles, the
+       in-band record runs in Verilator, the whole-DAC benches simulate the
+       array with its fingers merged and its dummies dropped, and the flow
+       is shortened.
+     - the time of CI on 8 cores and pinned to 2, and the time of each bench,
+       in the README; the old and new extraction side by side in the design
+       notes.

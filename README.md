@@ -94,9 +94,10 @@ corner.
 
 The model's figures come from the model and inband benches. Each simulates
 the whole DAC with the extracted array at its corner (and, for inband, in its
-mismatch sample): the eight element currents at DC, then every element
-toggled against the other seven at outn and at outp, which gives q_rise,
-q_fall and b of each element by least squares. The model bench compares the
+mismatch sample): the levels of the schedule's codes at DC, then every
+element pulsed for one cycle against the other seven at outn and at outp,
+after one refresh of all eight, which gives q_rise, q_fall and b of each
+element by least squares. The model bench compares the
 nine settled levels of the model with those of the transistors with each
 thermometer code held, and the inband bench runs the model in Verilator for
 65536 cycles of the second-order modulator through the shaper. In-band error
