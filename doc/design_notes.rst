@@ -722,7 +722,12 @@ Whole-DAC runs on every finger of the extraction
    Magic's netlist. A toggle transient ran 18 % faster in CPU time side by
    side, and the settle bench at tt gave the same figures to the printed
    digits (1.665 ns, x_dip 0.043 V, cascode margin 0.0366 V, switch margin
-   0.0579 V). The nominal element currents moved by at most 4.4 nA (ff_hot).
+   0.0579 V). At the other corners a whole sign-off run moved the settling
+   by at most 0.4 ps and the dip of X by at most 0.2 mV, the cascode margin
+   from 0.0127 V to 0.0095 V at ff_hot and from 0.0456 V to 0.0490 V at
+   ss_cold, the switch margin by at most 1.8 mV, and b of the charge bench
+   from 19.0 and 27.6 fC/V to 18.9 and 28.2 fC/V at ss_cold and ff_hot. The nominal element
+   currents moved by at most 4.4 nA (ff_hot).
    The mismatch draws are taken per device in netlist order, so the mismatch
    samples of the in-band and mismatch benches are other draws than on
    Magic's netlist, with the same statistics.
