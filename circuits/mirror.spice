@@ -3,10 +3,11 @@
 .subckt mirror vdd vss vbp vbn vbc trim0 trim1 trim2 trim3 trim4
 
 * unary trim, i_unit = iref x (246 + 4k) / 308
-* Every cell is two nfet_01v8 of 0.8/20 in series under a 0.42/1 switch,
-* 32 um2 at gm/id near 4, so a cell's current sigma is about 0.3 % at tt.
-* The diode, the fixed part and the 31 legs of four cells are all the same
-* cell, and the switches of the diode and the fixed part are held on.
+* Every cell is two nfet_01v8 of 0.8/20 in series, 32 um2 at gm/id near 4,
+* so a cell's current sigma is about 0.3 % at tt. The diode, the fixed part
+* and the 31 legs of four cells are all the same cell. The diode and the
+* fixed part sit under 0.42/1 switches held on, and each leg under a network
+* of switches gated by the pins.
 * The law steps by 1.2987 % because the summing node and the copies bend it
 * by 0.2 % to 0.4 % of the span, which the planned 4/309 step could not
 * take and still span +/-20 %.
@@ -24,148 +25,209 @@ xswf vsum vdd cfd vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=246 ad=0.1218 as=0.12
 xcuf cfd vtn cfm vss sky130_fd_pr__nfet_01v8 w=0.8 l=20 m=246 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ as xcud
 xclf cfm vtn vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=20 m=246 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ as xcld
 
-* trim legs, four cells each, leg j on for a code of j or more
-xsw1 vsum t1 c1d vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* trim legs, four cells each, leg k on for a code of k or more
+* A code of k or more is a monotone function of the pins, so each leg has
+* its own series-parallel network of nfet switches gated by the pins, with
+* no inverted input and no logic supply. From the msb down, a 1 in k puts
+* that pin's switch in series with the rest of the network and a 0 puts it
+* in parallel, ending at the lowest 1 of k. Leg k thus has 5 less the
+* trailing zeros of k switches, 129 in all. The path of a leg changes with
+* the code, from one switch to five in series. The switches are as narrow as
+* the held-on switch, so that the leg drains sit near the fixed part's, and
+* short, so that no path drops more than 70 mV at any corner. At ss_cold the
+* upper device of a leg keeps at least 0.18 V over vdsat, 16 mV less than
+* that of the fixed part.
+xsw1b4 vsum trim4 c1d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ standard vt, because lvt switches leak at ff_hot
+xsw1b3 vsum trim3 c1d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw1b2 vsum trim2 c1d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw1b1 vsum trim1 c1d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw1b0 vsum trim0 c1d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcu1 c1d vtn c1m vss sky130_fd_pr__nfet_01v8 w=0.8 l=20 m=4 ad=0.232 as=0.232 pd=2.18 ps=2.18
 xcl1 c1m vtn vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=20 m=4 ad=0.232 as=0.232 pd=2.18 ps=2.18
-xsw2 vsum t2 c2d vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw2b4 vsum trim4 c2d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw2b3 vsum trim3 c2d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw2b2 vsum trim2 c2d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw2b1 vsum trim1 c2d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcu2 c2d vtn c2m vss sky130_fd_pr__nfet_01v8 w=0.8 l=20 m=4 ad=0.232 as=0.232 pd=2.18 ps=2.18
 xcl2 c2m vtn vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=20 m=4 ad=0.232 as=0.232 pd=2.18 ps=2.18
-xsw3 vsum t3 c3d vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw3b4 vsum trim4 c3d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw3b3 vsum trim3 c3d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw3b2 vsum trim2 c3d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw3b1 vsum trim1 c3s1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw3b0 c3s1 trim0 c3d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcu3 c3d vtn c3m vss sky130_fd_pr__nfet_01v8 w=0.8 l=20 m=4 ad=0.232 as=0.232 pd=2.18 ps=2.18
 xcl3 c3m vtn vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=20 m=4 ad=0.232 as=0.232 pd=2.18 ps=2.18
-xsw4 vsum t4 c4d vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw4b4 vsum trim4 c4d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw4b3 vsum trim3 c4d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw4b2 vsum trim2 c4d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcu4 c4d vtn c4m vss sky130_fd_pr__nfet_01v8 w=0.8 l=20 m=4 ad=0.232 as=0.232 pd=2.18 ps=2.18
 xcl4 c4m vtn vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=20 m=4 ad=0.232 as=0.232 pd=2.18 ps=2.18
-xsw5 vsum t5 c5d vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw5b4 vsum trim4 c5d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw5b3 vsum trim3 c5d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw5b2 vsum trim2 c5s2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw5b1 c5s2 trim1 c5d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw5b0 c5s2 trim0 c5d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcu5 c5d vtn c5m vss sky130_fd_pr__nfet_01v8 w=0.8 l=20 m=4 ad=0.232 as=0.232 pd=2.18 ps=2.18
 xcl5 c5m vtn vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=20 m=4 ad=0.232 as=0.232 pd=2.18 ps=2.18
-xsw6 vsum t6 c6d vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw6b4 vsum trim4 c6d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw6b3 vsum trim3 c6d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw6b2 vsum trim2 c6s2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw6b1 c6s2 trim1 c6d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcu6 c6d vtn c6m vss sky130_fd_pr__nfet_01v8 w=0.8 l=20 m=4 ad=0.232 as=0.232 pd=2.18 ps=2.18
 xcl6 c6m vtn vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=20 m=4 ad=0.232 as=0.232 pd=2.18 ps=2.18
-xsw7 vsum t7 c7d vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw7b4 vsum trim4 c7d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw7b3 vsum trim3 c7d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw7b2 vsum trim2 c7s2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw7b1 c7s2 trim1 c7s1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw7b0 c7s1 trim0 c7d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcu7 c7d vtn c7m vss sky130_fd_pr__nfet_01v8 w=0.8 l=20 m=4 ad=0.232 as=0.232 pd=2.18 ps=2.18
 xcl7 c7m vtn vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=20 m=4 ad=0.232 as=0.232 pd=2.18 ps=2.18
-xsw8 vsum t8 c8d vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw8b4 vsum trim4 c8d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw8b3 vsum trim3 c8d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcu8 c8d vtn c8m vss sky130_fd_pr__nfet_01v8 w=0.8 l=20 m=4 ad=0.232 as=0.232 pd=2.18 ps=2.18
 xcl8 c8m vtn vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=20 m=4 ad=0.232 as=0.232 pd=2.18 ps=2.18
-xsw9 vsum t9 c9d vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw9b4 vsum trim4 c9d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw9b3 vsum trim3 c9s3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw9b2 c9s3 trim2 c9d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw9b1 c9s3 trim1 c9d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw9b0 c9s3 trim0 c9d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcu9 c9d vtn c9m vss sky130_fd_pr__nfet_01v8 w=0.8 l=20 m=4 ad=0.232 as=0.232 pd=2.18 ps=2.18
 xcl9 c9m vtn vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=20 m=4 ad=0.232 as=0.232 pd=2.18 ps=2.18
-xsw10 vsum t10 c10d vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw10b4 vsum trim4 c10d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw10b3 vsum trim3 c10s3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw10b2 c10s3 trim2 c10d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw10b1 c10s3 trim1 c10d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcu10 c10d vtn c10m vss sky130_fd_pr__nfet_01v8 w=0.8 l=20 m=4 ad=0.232 as=0.232 pd=2.18 ps=2.18
 xcl10 c10m vtn vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=20 m=4 ad=0.232 as=0.232 pd=2.18 ps=2.18
-xsw11 vsum t11 c11d vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw11b4 vsum trim4 c11d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw11b3 vsum trim3 c11s3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw11b2 c11s3 trim2 c11d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw11b1 c11s3 trim1 c11s1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw11b0 c11s1 trim0 c11d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcu11 c11d vtn c11m vss sky130_fd_pr__nfet_01v8 w=0.8 l=20 m=4 ad=0.232 as=0.232 pd=2.18 ps=2.18
 xcl11 c11m vtn vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=20 m=4 ad=0.232 as=0.232 pd=2.18 ps=2.18
-xsw12 vsum t12 c12d vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw12b4 vsum trim4 c12d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw12b3 vsum trim3 c12s3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw12b2 c12s3 trim2 c12d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcu12 c12d vtn c12m vss sky130_fd_pr__nfet_01v8 w=0.8 l=20 m=4 ad=0.232 as=0.232 pd=2.18 ps=2.18
 xcl12 c12m vtn vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=20 m=4 ad=0.232 as=0.232 pd=2.18 ps=2.18
-xsw13 vsum t13 c13d vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw13b4 vsum trim4 c13d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw13b3 vsum trim3 c13s3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw13b2 c13s3 trim2 c13s2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw13b1 c13s2 trim1 c13d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw13b0 c13s2 trim0 c13d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcu13 c13d vtn c13m vss sky130_fd_pr__nfet_01v8 w=0.8 l=20 m=4 ad=0.232 as=0.232 pd=2.18 ps=2.18
 xcl13 c13m vtn vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=20 m=4 ad=0.232 as=0.232 pd=2.18 ps=2.18
-xsw14 vsum t14 c14d vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw14b4 vsum trim4 c14d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw14b3 vsum trim3 c14s3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw14b2 c14s3 trim2 c14s2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw14b1 c14s2 trim1 c14d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcu14 c14d vtn c14m vss sky130_fd_pr__nfet_01v8 w=0.8 l=20 m=4 ad=0.232 as=0.232 pd=2.18 ps=2.18
 xcl14 c14m vtn vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=20 m=4 ad=0.232 as=0.232 pd=2.18 ps=2.18
-xsw15 vsum t15 c15d vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw15b4 vsum trim4 c15d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw15b3 vsum trim3 c15s3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw15b2 c15s3 trim2 c15s2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw15b1 c15s2 trim1 c15s1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw15b0 c15s1 trim0 c15d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcu15 c15d vtn c15m vss sky130_fd_pr__nfet_01v8 w=0.8 l=20 m=4 ad=0.232 as=0.232 pd=2.18 ps=2.18
 xcl15 c15m vtn vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=20 m=4 ad=0.232 as=0.232 pd=2.18 ps=2.18
-xsw16 vsum t16 c16d vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw16b4 vsum trim4 c16d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcu16 c16d vtn c16m vss sky130_fd_pr__nfet_01v8 w=0.8 l=20 m=4 ad=0.232 as=0.232 pd=2.18 ps=2.18
 xcl16 c16m vtn vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=20 m=4 ad=0.232 as=0.232 pd=2.18 ps=2.18
-xsw17 vsum t17 c17d vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw17b4 vsum trim4 c17s4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw17b3 c17s4 trim3 c17d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw17b2 c17s4 trim2 c17d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw17b1 c17s4 trim1 c17d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw17b0 c17s4 trim0 c17d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcu17 c17d vtn c17m vss sky130_fd_pr__nfet_01v8 w=0.8 l=20 m=4 ad=0.232 as=0.232 pd=2.18 ps=2.18
 xcl17 c17m vtn vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=20 m=4 ad=0.232 as=0.232 pd=2.18 ps=2.18
-xsw18 vsum t18 c18d vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw18b4 vsum trim4 c18s4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw18b3 c18s4 trim3 c18d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw18b2 c18s4 trim2 c18d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw18b1 c18s4 trim1 c18d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcu18 c18d vtn c18m vss sky130_fd_pr__nfet_01v8 w=0.8 l=20 m=4 ad=0.232 as=0.232 pd=2.18 ps=2.18
 xcl18 c18m vtn vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=20 m=4 ad=0.232 as=0.232 pd=2.18 ps=2.18
-xsw19 vsum t19 c19d vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw19b4 vsum trim4 c19s4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw19b3 c19s4 trim3 c19d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw19b2 c19s4 trim2 c19d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw19b1 c19s4 trim1 c19s1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw19b0 c19s1 trim0 c19d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcu19 c19d vtn c19m vss sky130_fd_pr__nfet_01v8 w=0.8 l=20 m=4 ad=0.232 as=0.232 pd=2.18 ps=2.18
 xcl19 c19m vtn vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=20 m=4 ad=0.232 as=0.232 pd=2.18 ps=2.18
-xsw20 vsum t20 c20d vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw20b4 vsum trim4 c20s4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw20b3 c20s4 trim3 c20d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw20b2 c20s4 trim2 c20d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcu20 c20d vtn c20m vss sky130_fd_pr__nfet_01v8 w=0.8 l=20 m=4 ad=0.232 as=0.232 pd=2.18 ps=2.18
 xcl20 c20m vtn vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=20 m=4 ad=0.232 as=0.232 pd=2.18 ps=2.18
-xsw21 vsum t21 c21d vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw21b4 vsum trim4 c21s4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw21b3 c21s4 trim3 c21d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw21b2 c21s4 trim2 c21s2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw21b1 c21s2 trim1 c21d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw21b0 c21s2 trim0 c21d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcu21 c21d vtn c21m vss sky130_fd_pr__nfet_01v8 w=0.8 l=20 m=4 ad=0.232 as=0.232 pd=2.18 ps=2.18
 xcl21 c21m vtn vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=20 m=4 ad=0.232 as=0.232 pd=2.18 ps=2.18
-xsw22 vsum t22 c22d vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw22b4 vsum trim4 c22s4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw22b3 c22s4 trim3 c22d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw22b2 c22s4 trim2 c22s2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw22b1 c22s2 trim1 c22d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcu22 c22d vtn c22m vss sky130_fd_pr__nfet_01v8 w=0.8 l=20 m=4 ad=0.232 as=0.232 pd=2.18 ps=2.18
 xcl22 c22m vtn vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=20 m=4 ad=0.232 as=0.232 pd=2.18 ps=2.18
-xsw23 vsum t23 c23d vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw23b4 vsum trim4 c23s4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw23b3 c23s4 trim3 c23d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw23b2 c23s4 trim2 c23s2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw23b1 c23s2 trim1 c23s1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw23b0 c23s1 trim0 c23d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcu23 c23d vtn c23m vss sky130_fd_pr__nfet_01v8 w=0.8 l=20 m=4 ad=0.232 as=0.232 pd=2.18 ps=2.18
 xcl23 c23m vtn vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=20 m=4 ad=0.232 as=0.232 pd=2.18 ps=2.18
-xsw24 vsum t24 c24d vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw24b4 vsum trim4 c24s4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw24b3 c24s4 trim3 c24d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcu24 c24d vtn c24m vss sky130_fd_pr__nfet_01v8 w=0.8 l=20 m=4 ad=0.232 as=0.232 pd=2.18 ps=2.18
 xcl24 c24m vtn vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=20 m=4 ad=0.232 as=0.232 pd=2.18 ps=2.18
-xsw25 vsum t25 c25d vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw25b4 vsum trim4 c25s4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw25b3 c25s4 trim3 c25s3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw25b2 c25s3 trim2 c25d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw25b1 c25s3 trim1 c25d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw25b0 c25s3 trim0 c25d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcu25 c25d vtn c25m vss sky130_fd_pr__nfet_01v8 w=0.8 l=20 m=4 ad=0.232 as=0.232 pd=2.18 ps=2.18
 xcl25 c25m vtn vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=20 m=4 ad=0.232 as=0.232 pd=2.18 ps=2.18
-xsw26 vsum t26 c26d vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw26b4 vsum trim4 c26s4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw26b3 c26s4 trim3 c26s3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw26b2 c26s3 trim2 c26d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw26b1 c26s3 trim1 c26d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcu26 c26d vtn c26m vss sky130_fd_pr__nfet_01v8 w=0.8 l=20 m=4 ad=0.232 as=0.232 pd=2.18 ps=2.18
 xcl26 c26m vtn vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=20 m=4 ad=0.232 as=0.232 pd=2.18 ps=2.18
-xsw27 vsum t27 c27d vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw27b4 vsum trim4 c27s4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw27b3 c27s4 trim3 c27s3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw27b2 c27s3 trim2 c27d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw27b1 c27s3 trim1 c27s1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw27b0 c27s1 trim0 c27d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcu27 c27d vtn c27m vss sky130_fd_pr__nfet_01v8 w=0.8 l=20 m=4 ad=0.232 as=0.232 pd=2.18 ps=2.18
 xcl27 c27m vtn vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=20 m=4 ad=0.232 as=0.232 pd=2.18 ps=2.18
-xsw28 vsum t28 c28d vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw28b4 vsum trim4 c28s4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw28b3 c28s4 trim3 c28s3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw28b2 c28s3 trim2 c28d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcu28 c28d vtn c28m vss sky130_fd_pr__nfet_01v8 w=0.8 l=20 m=4 ad=0.232 as=0.232 pd=2.18 ps=2.18
 xcl28 c28m vtn vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=20 m=4 ad=0.232 as=0.232 pd=2.18 ps=2.18
-xsw29 vsum t29 c29d vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw29b4 vsum trim4 c29s4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw29b3 c29s4 trim3 c29s3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw29b2 c29s3 trim2 c29s2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw29b1 c29s2 trim1 c29d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw29b0 c29s2 trim0 c29d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcu29 c29d vtn c29m vss sky130_fd_pr__nfet_01v8 w=0.8 l=20 m=4 ad=0.232 as=0.232 pd=2.18 ps=2.18
 xcl29 c29m vtn vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=20 m=4 ad=0.232 as=0.232 pd=2.18 ps=2.18
-xsw30 vsum t30 c30d vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw30b4 vsum trim4 c30s4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw30b3 c30s4 trim3 c30s3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw30b2 c30s3 trim2 c30s2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw30b1 c30s2 trim1 c30d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcu30 c30d vtn c30m vss sky130_fd_pr__nfet_01v8 w=0.8 l=20 m=4 ad=0.232 as=0.232 pd=2.18 ps=2.18
 xcl30 c30m vtn vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=20 m=4 ad=0.232 as=0.232 pd=2.18 ps=2.18
-xsw31 vsum t31 c31d vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw31b4 vsum trim4 c31s4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw31b3 c31s4 trim3 c31s3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw31b2 c31s3 trim2 c31s2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw31b1 c31s2 trim1 c31s1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw31b0 c31s1 trim0 c31d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcu31 c31d vtn c31m vss sky130_fd_pr__nfet_01v8 w=0.8 l=20 m=4 ad=0.232 as=0.232 pd=2.18 ps=2.18
 xcl31 c31m vtn vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=20 m=4 ad=0.232 as=0.232 pd=2.18 ps=2.18
-
-* thermometer decode of the pins
-* Leg 8a + b + 1 is on when a < code[4:3], or when a = code[4:3] and
-* b < code[2:0], so each output is one o21ai of a row and a column term.
-xrow0 trim4 trim3 vss vss vdd vdd ngt0 sky130_fd_sc_hd__nor2_1
-xrow1 ngt0 vss vss vdd vdd t8 sky130_fd_sc_hd__inv_1
-xrow2 trim4 vss vss vdd vdd ngt1 sky130_fd_sc_hd__inv_1
-xrow3 ngt1 vss vss vdd vdd t16 sky130_fd_sc_hd__inv_1
-xrow4 ngt1 trim3 vss vss vdd vdd neq1 sky130_fd_sc_hd__nand2_1
-xrow5 trim3 vss vss vdd vdd na0 sky130_fd_sc_hd__inv_1
-xrow6 trim4 na0 vss vss vdd vdd neq2 sky130_fd_sc_hd__nand2_1
-xrow7 trim4 trim3 vss vss vdd vdd ngt2 sky130_fd_sc_hd__nand2_1
-xrow8 ngt2 vss vss vdd vdd t24 sky130_fd_sc_hd__inv_1
-xcol0 trim2 trim1 trim0 vss vss vdd vdd le0 sky130_fd_sc_hd__nor3_1
-xcol1 trim2 trim1 vss vss vdd vdd le1 sky130_fd_sc_hd__nor2_1
-xcol2 trim1 trim0 trim2 vss vss vdd vdd le2 sky130_fd_sc_hd__a21oi_1
-xcol3 trim2 vss vss vdd vdd le3 sky130_fd_sc_hd__inv_1
-xcol4 trim1 trim0 trim2 vss vss vdd vdd le4 sky130_fd_sc_hd__o21ai_1
-xcol5 trim2 trim1 vss vss vdd vdd le5 sky130_fd_sc_hd__nand2_1
-xcol6 trim2 trim1 trim0 vss vss vdd vdd le6 sky130_fd_sc_hd__nand3_1
-xt1 t8 le0 ngt0 vss vss vdd vdd t1 sky130_fd_sc_hd__o21ai_1
-xt2 t8 le1 ngt0 vss vss vdd vdd t2 sky130_fd_sc_hd__o21ai_1
-xt3 t8 le2 ngt0 vss vss vdd vdd t3 sky130_fd_sc_hd__o21ai_1
-xt4 t8 le3 ngt0 vss vss vdd vdd t4 sky130_fd_sc_hd__o21ai_1
-xt5 t8 le4 ngt0 vss vss vdd vdd t5 sky130_fd_sc_hd__o21ai_1
-xt6 t8 le5 ngt0 vss vss vdd vdd t6 sky130_fd_sc_hd__o21ai_1
-xt7 t8 le6 ngt0 vss vss vdd vdd t7 sky130_fd_sc_hd__o21ai_1
-xt9 neq1 le0 ngt1 vss vss vdd vdd t9 sky130_fd_sc_hd__o21ai_1
-xt10 neq1 le1 ngt1 vss vss vdd vdd t10 sky130_fd_sc_hd__o21ai_1
-xt11 neq1 le2 ngt1 vss vss vdd vdd t11 sky130_fd_sc_hd__o21ai_1
-xt12 neq1 le3 ngt1 vss vss vdd vdd t12 sky130_fd_sc_hd__o21ai_1
-xt13 neq1 le4 ngt1 vss vss vdd vdd t13 sky130_fd_sc_hd__o21ai_1
-xt14 neq1 le5 ngt1 vss vss vdd vdd t14 sky130_fd_sc_hd__o21ai_1
-xt15 neq1 le6 ngt1 vss vss vdd vdd t15 sky130_fd_sc_hd__o21ai_1
-xt17 neq2 le0 ngt2 vss vss vdd vdd t17 sky130_fd_sc_hd__o21ai_1
-xt18 neq2 le1 ngt2 vss vss vdd vdd t18 sky130_fd_sc_hd__o21ai_1
-xt19 neq2 le2 ngt2 vss vss vdd vdd t19 sky130_fd_sc_hd__o21ai_1
-xt20 neq2 le3 ngt2 vss vss vdd vdd t20 sky130_fd_sc_hd__o21ai_1
-xt21 neq2 le4 ngt2 vss vss vdd vdd t21 sky130_fd_sc_hd__o21ai_1
-xt22 neq2 le5 ngt2 vss vss vdd vdd t22 sky130_fd_sc_hd__o21ai_1
-xt23 neq2 le6 ngt2 vss vss vdd vdd t23 sky130_fd_sc_hd__o21ai_1
-xt25 ngt2 le0 vss vss vdd vdd t25 sky130_fd_sc_hd__nor2_1
-xt26 ngt2 le1 vss vss vdd vdd t26 sky130_fd_sc_hd__nor2_1
-xt27 ngt2 le2 vss vss vdd vdd t27 sky130_fd_sc_hd__nor2_1
-xt28 ngt2 le3 vss vss vdd vdd t28 sky130_fd_sc_hd__nor2_1
-xt29 ngt2 le4 vss vss vdd vdd t29 sky130_fd_sc_hd__nor2_1
-xt30 ngt2 le5 vss vss vdd vdd t30 sky130_fd_sc_hd__nor2_1
-xt31 ngt2 le6 vss vss vdd vdd t31 sky130_fd_sc_hd__nor2_1
 
 * summing diode and its copy into the unit input branch, a wide-swing cascode
 * The cascodes hold both main devices near the same drain voltage, because

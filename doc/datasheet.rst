@@ -156,9 +156,11 @@ Trim
 
 The trim is unary. A pfet copy of Iref feeds a diode of 103 nfet_01v8 cells,
 and the cells of a fixed part of 246 and of the legs that the code turns on
-sum into a pfet diode, whose cascoded copy feeds the unit input branch. The
-five pins drive a thermometer decode of kit cells, and code k turns on legs 1
-to k, each of four cells. The unit current follows
+sum into a pfet diode, whose cascoded copy feeds the unit input branch. Code
+k turns on legs 1 to k, each of four cells. Every leg has its own
+series-parallel network of nfet switches gated by the five pins, which
+conducts when the code is k or more, so the trim needs no logic and no logic
+supply. The unit current follows
 
     I_unit = Iref x (246 + 4k) / 308,   k = 0 to 31
 
@@ -169,10 +171,13 @@ their largest and the span to about +/-20.07 % (trim bench). Production trim
 measures Ip + In at level 4, 27 C and 1.8 V, bisects the five bits from the
 MSB, and takes the nearer of the result and its upper neighbour.
 
-Every cell is two nfet_01v8 devices of 0.8/20 in series under a 0.42/1
-switch, 32 um2 of gate at gm/Id near 4. The cells take 493 x 32 um2 =
-15,800 um2 of gate with the 20 cells of the cascode bias. The trim array is
-not drawn yet, so its area with dummies and wiring is not known.
+Every cell is two nfet_01v8 devices of 0.8/20 in series, 32 um2 of gate at
+gm/Id near 4. The cells of the diode, the fixed part and the cascode bias sit
+under 0.42/1 switches that are held on. A leg conducts through one to five
+switches of 0.42/0.15 (m = 4) in series, and the networks of the 31 legs hold
+129 switches. The cells take 493 x 32 um2 = 15,800 um2 of gate with the 20
+cells of the cascode bias. The trim array is not drawn yet, so its area with
+dummies and wiring is not known.
 
 The production codes are found once for each process corner and listed in the
 benches, so that every corner bench runs at the code that the trim procedure

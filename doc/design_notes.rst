@@ -253,6 +253,117 @@ Reference current moved by the new loads
    8.1 kohm. A doubled Miller capacitor (6.4 pF) holds the loop crossing near
    3 MHz against the doubled pair transconductance.
 
+Trim decode in every transient
+   The thermometer decode of the trim pins took 43 kit cells, about 200
+   transistors. The code never changes within a bench, but the static nodes
+   of the decode still cost a device evaluation at every time step of every
+   whole-DAC transient. Each leg is now switched by its own series-parallel
+   network of nfet_01v8 switches gated by the pins themselves, 129 switches
+   in place of the 31 leg switches and the decode (see the mirror netlist).
+   Two settle runs at tt, started side by side on the same machine, took
+   144.5 s of CPU time before and 115.0 s after, 20 % less. The dc sweep of
+   the trim bench at tt, run the same way, took 85.7 s and 58.1 s.
+
+   The least gate drive of a network switch is at ff_hot and not at ss_cold.
+   The summing node sits at 0.55 V to 0.62 V at ss_cold, which leaves a switch
+   about 1 V of gate drive, and at 1.13 V to 1.24 V at ff_hot, where the gate
+   is only 0.74 V to 0.85 V above it and the source sits 1.1 V to 1.2 V above
+   the bulk. Because the path through a leg changes with the code, from one
+   switch to five in series, each size was judged on dc sweeps of all 32 codes
+   at each corner's own supply and temperature (a development bench that is not
+   kept in the project, schematic, nominal devices). The table gives the
+   largest drop from the summing node to the drain of an on leg, the largest of
+   the 31 steps, and the least Vds - vdsat of the upper device of a leg at
+   ss_cold.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Leg switch
+        - Largest drop, ss_cold, tt, ff_hot (mV)
+        - Largest step, tt, ss_cold, ff_hot (%)
+        - Upper device at ss_cold (V)
+      * - one 0.42/1 a leg, before
+        - 17, 35, 83
+        - 1.2971, 1.2965, 1.2959
+        - 0.197
+      * - 0.42/1
+        - 58, 96, 165
+        - 1.2972, 1.2965, 1.2964
+        - 0.152
+      * - 1/0.15
+        - 8, 16, 43
+        - 1.2974, 1.2967, 1.2964
+        - 0.202
+      * - 1/0.15, nfet_01v8_lvt
+        - 4, 6, 10
+        - 1.2974, 1.2967, 1.2978
+        - 0.206
+      * - 0.42/0.15, kept
+        - 33, 44, 67
+        - 1.2972, 1.2965, 1.2961
+        - 0.181
+
+   Switches of the held-on size raise the steps at codes 8, 16 and 24, where
+   many legs move to a shorter path. Wider switches leave the leg drains up to
+   35 mV above the fixed part's at tt, so every leg carries a little more than
+   the law assumes and the largest step there rises by 0.0003 %. The lvt
+   switches leak at ff_hot, which raised the step at code 16 to 1.2978 % and
+   narrowed the span to -20.040 % and +20.001 %. The 0.42/0.15 switches keep
+   the upper device of every leg within 16 mV of the fixed part's margin at
+   ss_cold. At ff_hot the leakage of the nodes that a partly conducting network
+   joins to the summing node, and the path changes, still raise the steps at
+   codes 4, 8, 16 and 24, by up to 0.0018 % at code 16. The largest step there
+   is 1.2961 %, 0.0002 % above that of the decode.
+
+   The benches gave the figures below, from ``signoff sim`` runs of one bench
+   at one corner each on 2026-12-21, before on commit b9da1b3 and after on
+   the commit that brought the networks. The production codes stay 16, 27
+   and 5. The start-up figures are for the 1 us ramp, and both designs start
+   within the 100 us ramp (0 us).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Row, corner
+        - Before
+        - After
+      * - trim_step, tt, ss_cold, ff_hot (%)
+        - 1.2971, 1.2972, 1.2970
+        - 1.2973, 1.2972, 1.2972
+      * - trim_span_low, tt, ss_cold, ff_hot (%)
+        - -20.096, -20.098, -20.092
+        - -20.098, -20.099, -20.095
+      * - trim_span_high, tt, ss_cold, ff_hot (%)
+        - +20.072, +20.076, +20.061
+        - +20.073, +20.077, +20.062
+      * - fs_trimmed, tt, ss_cold, ff_hot (%)
+        - +0.126, +0.555, +0.524
+        - +0.129, +0.557, +0.526
+      * - startup, tt, ss_cold, ff_hot (us)
+        - 3.333, 3.135, 3.649
+        - 3.333, 3.135, 3.650
+      * - phase_margin, tt, ss_cold, ff_hot (deg)
+        - 93.2, 106.2, 80.0
+        - 93.2, 106.2, 80.0
+      * - noise_level4 and noise_level8, tt (dBFS)
+        - -84.38, -73.32
+        - -84.38, -73.32
+      * - unit_mismatch, tt, 30 samples (%)
+        - 0.238
+        - 0.194
+      * - settle, tt (ns)
+        - 1.665
+        - 1.665
+      * - x_dip, cascode_margin, switch_margin, tt (V)
+        - 0.043, 0.0366, 0.0579
+        - 0.043, 0.0366, 0.0579
+
+   The mismatch bench places the array after the mirror, so the device count
+   of the mirror moves every draw of the array, and the unit currents of a
+   sample differ by up to 1.9 % between the two runs. With the array placed
+   first, sample 1 gives a unit error of 0.1078 % before and 0.1079 % after.
+
 Array
 -----
 
@@ -873,7 +984,9 @@ Sign-off time from the trim array
    35 minutes and 143 CPU-minutes before. Each in-band run took 872 s to
    953 s and each model run 855 s to 874 s, against about 400 s and 350 s,
    and the power run 826 s against 298 s. A run pinned to two cores would
-   exceed 120 minutes until the sign-off is made cheaper.
+   exceed 120 minutes until the sign-off is made cheaper. The decode has
+   since been replaced by switch networks, which take a fifth off a settle
+   run (see Trim decode in every transient).
 
 In-band record held by Icarus
    Each in-band run spent 90 s to 120 s in Icarus on the 65536 recorded

@@ -185,9 +185,11 @@ clk, since the flow does not time it.
 ## Trim
 
 The trim is unary. A pfet copy of Iref feeds a diode of 103 nfet_01v8 cells,
-and the five pins switch, through a thermometer decode of kit cells, 31 legs
-of four cells beside a fixed part of 246. The cells sum into a pfet diode
-whose cascoded copy feeds the unit input branch, so
+and the five pins switch 31 legs of four cells beside a fixed part of 246.
+Leg k conducts for a code of k or more, through its own series-parallel
+network of nfet switches gated by the pins, so the trim has no logic. The
+cells sum into a pfet diode whose cascoded copy feeds the unit input branch,
+so
 
     I_unit = Iref x (246 + 4k) / 308,   k = 0 to 31
 
