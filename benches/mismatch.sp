@@ -13,6 +13,8 @@ vdd vdd 0 {vdd}
 vrefs vrefs 0 {vref}
 rref vrefs vref 1k
 
+* array first, as in the top level, so that its draws do not move with the bias blocks
+xarr vdd 0 vhi vbn vbc clk d0 d1 d2 d3 d4 d5 d6 d7 outp outn array
 xref vdd 0 vref vbp ng ng reference
 xmir vdd 0 vbp vbn vbc trim0 trim1 trim2 trim3 trim4 mirror
 xdrv vdd 0 vbp vbn vbc vhi vhi drive
@@ -43,8 +45,6 @@ rup6 selh d6 1g
 rdn6 0 d6 100
 rup7 selh d7 1g
 rdn7 0 d7 100
-
-xarr vdd 0 vhi vbn vbc clk d0 d1 d2 d3 d4 d5 d6 d7 outp outn array
 
 vcmp cmp 0 {vcm}
 vcmn cmn 0 {vcm}

@@ -359,10 +359,12 @@ Trim decode in every transient
         - 0.043, 0.0366, 0.0579
         - 0.043, 0.0366, 0.0579
 
-   The mismatch bench places the array after the mirror, so the device count
-   of the mirror moves every draw of the array, and the unit currents of a
-   sample differ by up to 1.9 % between the two runs. With the array placed
+   The mismatch bench placed the array after the mirror, so the device count
+   of the mirror moved every draw of the array, and the unit currents of a
+   sample differed by up to 1.9 % between the two runs. With the array placed
    first, sample 1 gives a unit error of 0.1078 % before and 0.1079 % after.
+   The bench now places the array first, as the top level does, so its draws
+   no longer move with the bias blocks.
 
 Array
 -----
