@@ -827,7 +827,7 @@ there.
    * - reference
      - 0.1720
      - 12.4
-   * - mirror, with the trim array and its decode
+   * - mirror, with the trim array and its switch networks
      - 0.5127
      - 36.9
    * - drive, with the latch drivers' pull-ups
@@ -1133,6 +1133,8 @@ Runs
        2026-12-21, the noise bench at the three corners. Its figures equal
        those of the sign-off run.
    * - power-by-block run
-     - ``make power-blocks`` on the circuits of commit 9918317 on
+     - ``make power-blocks`` on the circuits of commit fb01458 on
        2026-12-21, the power-by-block bench at tt over 128 cycles, 780 s
-       beside other runs.
+       beside other runs. The run on the circuits of 9918317, with the
+       kit-cell decode of the trim, gave the same figures to the fourth
+       decimal.
