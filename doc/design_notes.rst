@@ -1316,20 +1316,6 @@ Shaper logic over the floorplan and the clock
    slacks. Within the sign-off nproc reads 1, so a thread count taken from
    it routed on one thread, and the flow keeps its own count of 2.
 
-Flow over the time limit on two cores
-   Pinned to two cores beside the other benches, the flow passed the
-   sign-off's 30 minutes for one run, and alone on two cores it took
-   20 minutes and 33 CPU-minutes, most of it in detailed routing. The global
-   router now counts 20 % of met1 and 70 % of met2 as free, against 80 % of
-   every layer in the platform, so its routes keep to the upper layers, and
-   detailed placement pads every cell by one site. Detailed routing then
-   starts from far fewer violations. Run alone on two cores
-   (``taskset -c 6,7 bash flow/run.sh`` on 2026-12-21, beside other work),
-   the flow took 10.5 minutes and 17 CPU-minutes against 20.1 minutes and
-   33 CPU-minutes, with a setup slack of 0.301 ns against 0.305 ns, a hold
-   slack of 0.130 ns against 0.134 ns, no routing violation, and a level
-   setup time of 3.45 ns. The flow bench keeps its limit of 60 minutes.
-
 Proof of the tie-break
    k-induction first failed on a state with every x at one, which cannot be
    reached because the smallest state is zero, and the property now says so.
