@@ -133,13 +133,13 @@ its release must be synchronised to clk.
    * - level setup time before the rising clk edge, ss_n40C_1v60 with a
        5 % derate
      - 3.45 ns
-     - routed, sign-off run
+     - routed, flow run
    * - level hold time after the rising clk edge
-     - 0.01 ns
-     - routed, sign-off run
+     - 0.02 ns
+     - routed, flow run
    * - sel valid after the rising edge
      - 0.5 ns to 5.5 ns
-     - flow constraint, met in the routed shaper, sign-off run
+     - flow constraint, met in the routed shaper, flow run
    * - latch hold after the rising edge
      - 0.3 ns
      - requirement of the latch, not measured; the flow holds sel for 0.5 ns
@@ -493,17 +493,17 @@ run.
        with a 5 % derate (ns)
      - at least 0
      - routed
-     - 0.305, 0.134
+     - 0.301, 0.130
      -
      -
-     -
+     - flow run
    * - shaper routing violations
      - 0
      - routed
      - 0
      -
      -
-     -
+     - flow run
 
 Figures in bold miss their limit. A start-up of 0 means that full scale was
 within 1 % before the ramp ended. Power is specified at tt alone. The
@@ -1107,8 +1107,11 @@ Runs
      - ``signoff run signoff/elvane.toml`` in the CI run of commit 9918317
        on 2026-12-21 (fresh clone, empty HOME, 8 cores), signoff 1.6c,
        SIGNOFF OPEN with only ``charge_b`` pending. Its circuits, RTL and
-       benches are those of this datasheet, and it includes the stock flow at
-       placement density 0.45.
+       benches are those of this datasheet.
+   * - flow run
+     - ``signoff sim signoff/elvane.toml flow`` on commit 1e7f6cc on
+       2026-12-21, pinned to two cores, whose RTL is that of this datasheet.
+       It ran in 574 s of wall time and 947 CPU-seconds.
    * - schematic run
      - ``signoff sim signoff/elvane.toml charge --corner tt --schematic`` on
        the circuits of commit 45646a6 on 2026-12-20, whose array and drivers

@@ -1316,6 +1316,35 @@ Shaper logic over the floorplan and the clock
    slacks. Within the sign-off nproc reads 1, so a thread count taken from
    it routed on one thread, and the flow keeps its own count of 2.
 
+Flow run time on two cores
+   Pinned to two cores with taskset, ``bash flow/run.sh`` on commit 0f98343
+   took 1205 s of wall time and 1998 CPU-seconds. The router's pin access,
+   which is computed once in global and again in detailed routing, took 169 s
+   and 181 s of it. Detailed routing started from 1656 violations, nearly all
+   met1 shorts and spacing, because the cells reach their li1 pins through
+   met1, and it needed four passes of 2 to 3 minutes each. Global routing now
+   holds back 80 % of met1 (``flow/fastroute.tcl``, against 20 % on the
+   platform), so the trunks move to met3, and the detailed placement keeps a
+   free site beside every cell, which gives each cell a pin access of its own.
+   Pin access then takes 80 s and 69 s, and detailed routing starts from 687
+   violations with passes of 40 s to 95 s. The same command then took 628 s
+   and 1033 CPU-seconds, with a setup slack of 0.301 ns against 0.305 ns, a
+   hold slack of 0.130 ns against 0.134 ns, no routing violations, and a level
+   setup and hold time of 3.449 ns and 0.022 ns against 3.445 ns and 0.012 ns.
+   Through ``signoff sim signoff/elvane.toml flow`` on commit 1e7f6cc, pinned
+   in the same way, it took 574 s and 947 CPU-seconds with the same figures.
+
+   Padding the global placement as well gave the same pin access time but
+   spread the fan-out of level, so the setup slack fell to 0.074 ns and the
+   level setup time rose to 3.676 ns. Detailed routing can reuse the pin
+   access of global routing (``-no_pin_access`` in DETAILED_ROUTE_ARGS), but
+   the routing that follows the antenna repair then failed (DRT-0218) on the
+   first diode that the repair inserted, because no pin access had been
+   computed for it. A core of 190 um by 190 um started from 744 violations and
+   routed more slowly than the 200 um core. When the antenna check after
+   detailed routing finds a violation, the repair routes again with a pin
+   access of its own, which adds about two minutes. The runs above found none.
+
 Proof of the tie-break
    k-induction first failed on a state with every x at one, which cannot be
    reached because the smallest state is zero, and the property now says so.

@@ -74,14 +74,16 @@ are named under the table.
 | in-band output noise at level 8, same band, estimate (dBFS) | stretch -85 | ext | -73.3 | -72.8 | -73.8 |
 | selection logic, failed cycles of 67206, and unknown bits after reset | 0 | RTL | 0, 0 | | |
 | selection logic, mean elements changing a cycle on random levels | | RTL | 4.02 | | |
-| shaper after the stock flow, setup and hold slack at ss_n40C_1v60 and ff_n40C_1v95 with a 5 % derate (ns) | at least 0 | routed | 0.305, 0.134 | | |
+| shaper after the stock flow, setup and hold slack at ss_n40C_1v60 and ff_n40C_1v95 with a 5 % derate (ns) | at least 0 | routed | 0.301, 0.130 | | |
 | shaper after the stock flow, routing violations | 0 | routed | 0 | | |
 
-The ext, model, RTL and routed figures come from `signoff run
+The ext, model and RTL figures come from `signoff run
 signoff/elvane.toml` in the CI run of commit 9918317 on 2026-12-21 (signoff
 1.6c), which simulates the array from its extracted layout and every other
 block from its schematic, and whose circuits, RTL and benches are those of
-this commit. The trim spread comes from `make trim-spread` on the same
+this commit. The routed figures come from `signoff sim signoff/elvane.toml
+flow` on commit 1e7f6cc (2026-12-21, the RTL of 9918317), which ran in 574 s
+pinned to two cores. The trim spread comes from `make trim-spread` on the same
 circuits (commit be562f6, whose circuits are those of 9918317, on
 2026-12-21). 27 of its 30 samples have a step over 1.3 %, and the design
 notes say why the simulated spread of a leg is that of one cell. A start-up
@@ -176,7 +178,7 @@ clk, since the flow does not time it.
 |---|---|
 | level sampled | rising clk edge |
 | level setup time before the rising edge, ss_n40C_1v60 with a 5 % derate | 3.45 ns |
-| level hold time after the rising edge | 0.01 ns |
+| level hold time after the rising edge | 0.02 ns |
 | sel valid after the rising edge | 0.5 ns to 5.5 ns |
 | latch hold after the rising edge | 0.3 ns |
 | output moves | falling clk edge |
