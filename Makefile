@@ -2,9 +2,9 @@ BENCHES := settle charge levels trim mismatch pm startup power model inband nois
 VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup test typical signoff trim-table clean layout layout-plot
+.PHONY: all setup test typical signoff trim-table clean layout array-netlist layout-plot
 
-all: setup cosim model layout
+all: setup cosim model layout array-netlist
 
 setup: $(VENV)/.done
 
@@ -47,15 +47,18 @@ trim-table: all
 	python benches/trim_table.py
 
 # the drawn array from its Magic script; a script error leaves no GDS, so the target fails
-layout: build/layout/array.gds build/layout/array_netlist.spice
+layout: build/layout/array.gds
 
 build/layout/array.gds: layout/array.tcl
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/array.tcl < /dev/null
 	test -s $@
 
-# the whole-DAC benches simulate the extraction with its fingers merged and its dummies dropped
+# the whole-DAC benches simulate the extraction with its fingers merged and its dummies dropped;
+# it has its own target, because a planted layout fault must reach LVS in the array's sign-off
 ARRAY_SCHEMATICS := circuits/array.spice circuits/unit.spice circuits/latch.spice
+
+array-netlist: build/layout/array_netlist.spice
 
 build/layout/array_netlist.spice: build/layout/array.gds layout/netlist.py $(ARRAY_SCHEMATICS)
 	rm -f $@

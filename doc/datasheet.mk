@@ -10,7 +10,7 @@ datasheet-plots: setup trim-curve datasheet-noise
 
 # full scale at each of the 32 trim codes on nominal devices, tt, 27 C, 1.8 V,
 # with the trim spread's bench of the sweep
-trim-curve: setup layout
+trim-curve: setup layout array-netlist
 	signoff sim sweep/crossings.toml trim_spread --corner tt --samples 0 --out $(DATASHEET_DIR)/trim_curve
 	grep -E '^full_scale[0-9]+ = ' $(TRIM_CURVE_RUN)/codes.log \
 	    | sed -E 's/^full_scale([0-9]+) = /\1 /' | sort -n > $(DATASHEET_DIR)/trim_curve.tmp
@@ -19,12 +19,12 @@ trim-curve: setup layout
 	rm $(DATASHEET_DIR)/trim_curve.tmp
 
 # output noise from .noise of the static circuit at the three corners
-datasheet-noise: setup layout
+datasheet-noise: setup layout array-netlist
 	signoff sim signoff/elvane.toml noise --corner tt,ss_cold,ff_hot -j 2 --out $(DATASHEET_DIR)/noise
 
 # power by block with the test modulator at tt, over the power bench's 128 cycles
 # in about a minute, or over CYCLES=N
-power-blocks: setup cosim layout
+power-blocks: setup cosim layout array-netlist
 	@mkdir -p $(DATASHEET_DIR)
 	start=$$(date +%s); \
 	signoff sim signoff/elvane.toml power_blocks --corner tt $(if $(CYCLES),--at cycles=$(CYCLES)) \

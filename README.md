@@ -39,36 +39,37 @@ are named under the table.
 | Figure | Limit | View | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
 | full-scale settling to 1 % from the falling clk edge (ns) | at most 3.0 (stretch 2.0) | ext | 1.665 | 2.148 | 1.458 |
-| dip of X below its settled value in an edge, worst unit (V) | at most 0.05 | ext | 0.043 | 0.042 | 0.036 |
-| least saturation margin of the cascode through the edges, Vds - vdsat (V) | at least 0 | ext | 0.037 | 0.046 | 0.013 |
-| least saturation margin of either switch while it carries 5 uA or more, Vds - vdsat (V) | at least 0 | ext | 0.058 | 0.093 | 0.027 |
-| node X through the settle steps, lowest and highest (V) | | ext | 0.578, 0.718 | 0.545, 0.697 | 0.604, 0.723 |
-| level coefficient b of the transition charge, charge bench (fC/V) | within +/-10 | ext | **21.6** | **19.0** | **27.6** |
-| q_rise + q_fall common to the elements, charge bench (fC) | reported | ext | -0.129 | -0.203 | -0.072 |
-| in-band error, -6 dBFS sine, samples 1 and 2 (dBFS) | at most -85 (stretch -92) | model | -91.4, -91.7 | -89.7, -89.4 | -91.8, -91.3 |
+| dip of X below its settled value in an edge, worst unit (V) | at most 0.05 | ext | 0.0430 | 0.0425 | 0.0363 |
+| least saturation margin of the cascode through the edges, Vds - vdsat (V) | at least 0 | ext | 0.037 | 0.049 | 0.010 |
+| least saturation margin of either switch while it carries 5 uA or more, Vds - vdsat (V) | at least 0 | ext | 0.058 | 0.091 | 0.028 |
+| node X through the settle steps, lowest and highest (V) | | ext | 0.578, 0.718 | 0.549, 0.701 | 0.601, 0.720 |
+| level coefficient b of the transition charge, charge bench (fC/V) | within +/-10 | ext | **21.6** | **18.9** | **28.2** |
+| q_rise + q_fall common to the elements, charge bench (fC) | reported | ext | -0.128 | -0.204 | -0.072 |
+| in-band error, -6 dBFS sine, samples 1 and 2 (dBFS) | at most -85 (stretch -92) | model | -91.0, -88.7 | -88.9, -87.1 | -91.4, -89.2 |
 | elements that change in a cycle, mean, both samples | | model | 4.000 | 4.000 | 4.000 |
-| mean of q_rise + q_fall over the elements, samples 1 and 2 (fC) | | model | -0.296, 0.364 | -0.454, 0.523 | -0.161, 0.424 |
-| spread of q_rise + q_fall over the elements, samples 1 and 2 (fC rms) | | model | 1.42, 1.61 | 1.97, 2.41 | 1.19, 1.29 |
-| model against transistors, worst of the nine settled levels (% FS) | at most 0.25 | model | 0.0032 | 0.0028 | 0.0032 |
-| mean q_rise + q_fall and mean b of the elements, nominal devices (fC, fC/V) | | model | -0.328, 15.0 | -0.450, 13.4 | -0.182, 19.5 |
+| mean of q_rise + q_fall over the elements, samples 1 and 2 (fC) | | model | 0.394, -0.694 | 0.518, -0.889 | 0.344, -0.563 |
+| spread of q_rise + q_fall over the elements, samples 1 and 2 (fC rms) | | model | 2.07, 1.87 | 3.03, 2.68 | 1.70, 1.55 |
+| model against transistors, worst of the nine settled levels (% FS) | at most 0.25 | model | 0.0032 | 0.0028 | 0.0029 |
+| in-band error of the nominal elements, -6 dBFS sine (dBFS) | at most -85 at tt | model | -95.7 | -95.7 | -94.3 |
+| mean q_rise + q_fall and mean b of the elements, nominal devices (fC, fC/V) | | model | -0.123, 17.3 | -0.218, 16.1 | -0.075, 20.9 |
 | switch-drive supply vhi at DC (V) | | ext | 1.367 | 1.424 | 1.261 |
 | switch-drive loop phase margin (deg) | at least 55 | ext | 71.0 | 91.0 | 68.2 |
 | switch-drive loop unity-gain frequency (MHz) | | ext | 3.33 | 2.83 | 3.16 |
 | switch-drive start-up after a 1 us and a 100 us ramp (us) | at most 10 | ext | 2.10, 0 | 2.08, 0 | 2.37, 0 |
-| full-scale error after trim, 27 C, 1.8 V (%) | within +/-2 | ext | +0.13 | +0.55 | +0.53 |
+| full-scale error after trim, 27 C, 1.8 V (%) | within +/-2 | ext | +0.13 | +0.56 | +0.53 |
 | production trim code | | ext | 16 | 27 | 5 |
-| full-scale error at code 10000, 27 C, 1.8 V (%) | reported | ext | +0.13 | -11.92 | +17.12 |
+| full-scale error at code 10000, 27 C, 1.8 V (%) | reported | ext | +0.13 | -11.91 | +17.12 |
 | nominal trim step of the law, 4/308 (% of the code-centre value) | | | 1.2987 | 1.2987 | 1.2987 |
-| largest of the 31 measured trim steps, nominal devices, 27 C, 1.8 V (%) | at most 1.3 | ext | 1.2971 | 1.2972 | 1.2970 |
-| smallest of the 31 measured trim steps, same runs (%) | | ext | 1.2940 | 1.2943 | 1.2931 |
-| full scale at codes 0 and 31 against the code-centre value, same runs (%) | at most -20, at least +20 | ext | -20.096, +20.072 | -20.097, +20.075 | -20.093, +20.063 |
+| largest of the 31 measured trim steps, nominal devices, 27 C, 1.8 V (%) | at most 1.3 | ext | 1.2973 | 1.2972 | 1.2972 |
+| smallest of the 31 measured trim steps, same runs (%) | | ext | 1.2940 | 1.2944 | 1.2929 |
+| full scale at codes 0 and 31 against the code-centre value, same runs (%) | at most -20, at least +20 | ext | -20.098, +20.073 | -20.099, +20.077 | -20.095, +20.062 |
 | largest trim step of each of 30 mismatch samples, least to greatest (%) | | ext | 1.294 to 1.313 | | |
-| unit-current mismatch sigma, 30 samples (%) | at most 0.5 | ext | 0.243 | | |
+| unit-current mismatch sigma, 30 samples (%) | at most 0.5 | ext | 0.257 | | |
 | reference loop phase margin (deg) | at least 55 | ext | 93.2 | 106.2 | 80.0 |
 | reference loop unity-gain frequency (MHz) | | ext | 3.21 | 3.36 | 3.10 |
 | reference current Iref (uA) | | ext | 49.98 | 45.36 | 55.07 |
 | power at 80 MHz, -6 dBFS modulator input (mW) | at most 2.5 | ext | 1.389 | | |
-| nine levels and ramp, worst settled level error (% FS) | at most 0.1 | ext | 0.0414 | 0.0324 | 0.0571 |
+| nine levels and ramp, worst settled level error (% FS) | at most 0.1 | ext | 0.0413 | 0.0317 | 0.0587 |
 | start-up after a 1 us and a 100 us supply ramp (us) | at most 10 | ext | 3.33, 0 | 3.14, 0 | 3.65, 0 |
 | in-band output noise at level 4, 10 Hz to 1.25 MHz, estimate (dBFS) | stretch -90 | ext | -84.4 | -83.7 | -85.0 |
 | in-band output noise at level 8, same band, estimate (dBFS) | stretch -85 | ext | -73.3 | -72.8 | -73.8 |
@@ -77,44 +78,47 @@ are named under the table.
 | shaper after the stock flow, setup and hold slack at ss_n40C_1v60 and ff_n40C_1v95 with a 5 % derate (ns) | at least 0 | routed | 0.301, 0.130 | | |
 | shaper after the stock flow, routing violations | 0 | routed | 0 | | |
 
-The ext, model and RTL figures come from `signoff run
-signoff/elvane.toml` in the CI run of commit 9918317 on 2026-12-21 (signoff
-1.6c), which simulates the array from its extracted layout and every other
-block from its schematic, and whose circuits, RTL and benches are those of
-this commit. The routed figures come from `signoff sim signoff/elvane.toml
-flow` on commit 1e7f6cc (2026-12-21, the RTL of 9918317), which ran in 574 s
-pinned to two cores. The trim spread comes from `make trim-spread` on the same
-circuits (commit be562f6, whose circuits are those of 9918317, on
-2026-12-21). 27 of its 30 samples have a step over 1.3 %, and the design
-notes say why the simulated spread of a leg is that of one cell. A start-up
-of 0 means that full scale was within 1 % before the ramp ended. The level error, the trim and the charge figures are
-read on nominal devices. b misses its limit at every corner and stands in
-`signoff/pending`, and the design notes list the attempts. The settling
-stretch of 2.0 ns is missed at ss_cold, and the noise figures, which are
-estimates from .noise of the static circuit, miss their stretch rows at every
-corner.
+The ext, model, RTL and routed figures come from `signoff run
+signoff/elvane.toml` in the CI run of commit 0275324 on 2026-12-21 (signoff
+1.6c, pinned to six cores), which simulates the array from its extracted
+layout, with the fingers merged and the shorted dummies dropped, and every
+other block from its schematic. The circuits, RTL and benches of that commit
+are those of this one. The trim spread comes from `make trim-spread` on the
+circuits of commit be562f6, whose trim was decoded by kit cells, and was not
+run again on the switch networks. 27 of its 30 samples have a step over
+1.3 %, and the design notes say why the simulated spread of a leg is that of
+one cell. A start-up of 0 means that full scale was within 1 % before the
+ramp ended. The level error, the trim and the charge figures are read on
+nominal devices. b misses its limit at every corner and stands in
+`signoff/pending` after three attempts, which the design notes list. The
+settling stretch of 2.0 ns is missed at ss_cold, and the noise figures,
+which are estimates from .noise of the static circuit, miss their stretch
+rows at every corner.
 
 The model's figures come from the model and inband benches. Each simulates
 the whole DAC with the extracted array at its corner (and, for inband, in its
 mismatch sample): the levels of the schedule's codes at DC, then every
 element pulsed for one cycle against the other seven at outn and at outp,
 after one refresh of all eight, which gives q_rise, q_fall and b of each
-element by least squares. The model bench compares the
-nine settled levels of the model with those of the transistors with each
-thermometer code held, and the inband bench runs the model in Verilator for
-65536 cycles of the second-order modulator through the shaper. In-band error
-is the power of y - (a + g v) in the fs/64 band, Hann window, with the
+element by least squares. The model bench compares the nine settled levels
+of the model with those of the transistors with each thermometer code held,
+and runs the model of the nominal elements for the in-band error that their
+charges alone leave. The inband bench runs the model in Verilator for 65536
+cycles of the second-order modulator through the shaper. In-band error is
+the power of y - (a + g v) in the fs/64 band, Hann window, with the
 fundamental and three bins on each side left out, against a full-scale sine.
-The in-band row is met in all six runs, with -89.4 dBFS at worst, and the
+The in-band row is met in all six runs, with -87.1 dBFS at worst, and the
 -92 dBFS stretch in none. Because every element changes about every second
 cycle, neither the mean of q_rise + q_fall nor b follows the signal to first
 order. What remains comes from the spread of q_rise + q_fall over the
-elements, 1.2 fC to 2.4 fC rms, which threshold mismatch in the latches and
+elements, 1.6 fC to 3.0 fC rms, which threshold mismatch in the latches and
 drivers sets. The array is the first instance of the top level, so its
-mismatch draws do not move with the bias blocks. With the bias blocks first,
-the draws of the same circuits gave a spread of 2.7 fC to 4.3 fC rms and
--83.7 dBFS at ss_cold sample 2, as the design notes record, so two samples a
-corner do not bound the in-band error of every part.
+mismatch draws do not move with the bias blocks, but the draws follow the
+order of the array's devices, and the merged netlist draws other samples
+than Magic's. On Magic's netlist the same extraction gave -91.8 and
+-90.2 dBFS at tt, -90.2 and -88.4 dBFS at ss_cold and -91.9 and -90.6 dBFS
+at ff_hot. Four sets of draws have now been seen, and two samples a corner
+do not bound the in-band error of every part.
 
 The drawn array passes `signoff run signoff/array.toml` (SIGNOFF PASS): no
 DRC error in KLayout's deck or Magic's rules, an LVS match, and the planted
@@ -231,6 +235,7 @@ Other targets:
 |---|---|
 | `make signoff` | the whole sign-off of the DAC (`signoff run signoff/elvane.toml`) |
 | `make layout` | draws the array from `layout/array.tcl` into `build/layout/array.gds` |
+| `make array-netlist` | extracts the drawn array with `signoff extract` and merges the fingers of each device into `build/layout/array_netlist.spice`, the netlist of the whole-DAC benches |
 | `make layout-plot` | writes the picture of the layout, `doc/array_layout.png` |
 | `make trim-table` | finds the production trim codes again after a change to the bias |
 | `make sweep` | runs the shortest bench of each block at the crossings of the specification's ranges, full scale over temperature and mismatch at the extreme corners, and writes `sweep/results.md` |
@@ -256,7 +261,7 @@ The datasheet is `doc/datasheet.rst`.
 | Folder | Contents |
 |---|---|
 | circuits/ | one SPICE subcircuit a block, with the reason for each size beside the device |
-| layout/ | the Magic script that draws the array, and the script of its picture |
+| layout/ | the Magic script that draws the array, the script that merges the fingers of its extraction for the whole-DAC benches, and the script of its picture |
 | rtl/, tb/ | the shaper, its testbenches, the test modulator, the d_cosim wrappers and the equivalence check |
 | model/ | the real-number model of the DAC |
 | flow/ | the configuration, constraints and script of the stock flow on the shaper |
