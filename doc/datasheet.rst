@@ -1109,9 +1109,10 @@ Runs
        SIGNOFF OPEN with only ``charge_b`` pending. Its circuits, RTL and
        benches are those of this datasheet.
    * - flow run
-     - ``signoff sim signoff/elvane.toml flow`` on commit 1e7f6cc on
-       2026-12-21, pinned to two cores, whose RTL is that of this datasheet.
-       It ran in 574 s of wall time and 947 CPU-seconds.
+     - ``signoff sim signoff/elvane.toml flow`` on 2026-12-21, pinned to two
+       cores, with the flow settings and RTL of this datasheet (those of
+       commit 0275324). It ran in 574 s of wall time and 947 CPU-seconds. The
+       CI run of commit 0275324 gave the same slacks.
    * - schematic run
      - ``signoff sim signoff/elvane.toml charge --corner tt --schematic`` on
        the circuits of commit 45646a6 on 2026-12-20, whose array and drivers

@@ -1331,8 +1331,9 @@ Flow run time on two cores
    and 1033 CPU-seconds, with a setup slack of 0.301 ns against 0.305 ns, a
    hold slack of 0.130 ns against 0.134 ns, no routing violations, and a level
    setup and hold time of 3.449 ns and 0.022 ns against 3.445 ns and 0.012 ns.
-   Through ``signoff sim signoff/elvane.toml flow`` on commit 1e7f6cc, pinned
-   in the same way, it took 574 s and 947 CPU-seconds with the same figures.
+   Through ``signoff sim signoff/elvane.toml flow`` with the same settings,
+   pinned in the same way, it took 574 s and 947 CPU-seconds with the same
+   figures, and the CI run of commit 0275324 gave the same slacks.
 
    Padding the global placement as well gave the same pin access time but
    spread the fan-out of level, so the setup slack fell to 0.074 ns and the
