@@ -39,6 +39,7 @@ end.
      - What is simulated
    * - ext
      - the array extracted from its layout by Magic, with capacitance only,
+       the fingers of each device merged and the shorted dummies dropped,
        within the schematics of the other blocks, which carry junction areas
        and the estimated wire loads of the top level
    * - sch
@@ -166,10 +167,11 @@ supply. The unit current follows
 
 so every step is one leg, 4/308 = 1.2987 % of the code-centre current on
 paper, and the span is +/-20.13 % of it. The chain bends the law by 0.2 % to
-0.4 % of its span, which takes the measured steps to 1.2970 % to 1.2972 % at
-their largest and the span to about +/-20.07 % (trim bench). Production trim
-measures Ip + In at level 4, 27 C and 1.8 V, bisects the five bits from the
-MSB, and takes the nearer of the result and its upper neighbour.
+0.4 % of its span, which takes the measured steps to 1.2972 % to 1.2973 % at
+their largest and the span to about -20.10 % and +20.07 % (trim bench,
+sign-off run). Production trim measures Ip + In at level 4, 27 C and 1.8 V,
+bisects the five bits from the MSB, and takes the nearer of the result and its
+upper neighbour.
 
 Every cell is two nfet_01v8 devices of 0.8/20 in series, 32 um2 of gate at
 gm/Id near 4. The cells of the diode, the fixed part and the cascode bias sit
@@ -197,17 +199,17 @@ gives its process.
      - 5
    * - full-scale error at that code (%), ext, sign-off run
      - +0.13
-     - +0.55
+     - +0.56
      - +0.53
    * - largest and smallest of the 31 steps (%), ext, sign-off run
-     - 1.2971, 1.2940
-     - 1.2972, 1.2943
-     - 1.2970, 1.2931
+     - 1.2973, 1.2940
+     - 1.2972, 1.2944
+     - 1.2972, 1.2929
    * - full scale at codes 0 and 31 against the code-centre value (%), ext,
        sign-off run
-     - -20.096, +20.072
-     - -20.097, +20.075
-     - -20.093, +20.063
+     - -20.098, +20.073
+     - -20.099, +20.077
+     - -20.095, +20.062
 
 Operating conditions
 --------------------
@@ -268,22 +270,22 @@ run.
    * - nine levels and ramp through the shaper, worst settled level error (% FS)
      - at most 0.1
      - ext
-     - 0.0414
-     - 0.0324
-     - 0.0571
+     - 0.0413
+     - 0.0317
+     - 0.0587
      -
    * - full-scale error after trim, 27 C, 1.8 V (%)
      - within +/-2
      - ext
      - +0.13
-     - +0.55
+     - +0.56
      - +0.53
      -
    * - full-scale error at code 10000, 27 C, 1.8 V (%)
      - reported
      - ext
      - +0.13
-     - -11.92
+     - -11.91
      - +17.12
      -
    * - reference current Iref (uA)
@@ -296,7 +298,7 @@ run.
    * - unit-current mismatch sigma, 30 samples, Vth mismatch only (%)
      - at most 0.5
      - ext
-     - 0.243
+     - 0.257
      - 0.354
      - 0.203
      - ss_cold and ff_hot from the sweep run of commit 84ab340
@@ -304,17 +306,17 @@ run.
        the code-centre value)
      - at most 1.3
      - ext
-     - 1.2971
+     - 1.2973
      - 1.2972
-     - 1.2970
+     - 1.2972
      -
    * - full scale at codes 0 and 31 against the code-centre value, same runs
        (%)
      - at most -20, at least +20
      - ext
-     - -20.096, +20.072
-     - -20.097, +20.075
-     - -20.093, +20.063
+     - -20.098, +20.073
+     - -20.099, +20.077
+     - -20.095, +20.062
      -
    * - largest trim step of each of 30 mismatch samples, least to greatest
        (%)
@@ -328,23 +330,23 @@ run.
        (dBFS); 4.000 elements change a cycle in every run
      - at most -85 (stretch -92)
      - model
-     - -91.4, -91.7
-     - -89.7, -89.4
-     - -91.8, -91.3
+     - -91.0, -88.7
+     - -88.9, -87.1
+     - -91.4, -89.2
      -
    * - mean of q_rise + q_fall over the elements, samples 1 and 2 (fC)
      -
      - model
-     - -0.296, 0.364
-     - -0.454, 0.523
-     - -0.161, 0.424
+     - 0.394, -0.694
+     - 0.518, -0.889
+     - 0.344, -0.563
      -
    * - spread of q_rise + q_fall over the elements, samples 1 and 2 (fC rms)
      -
      - model
-     - 1.42, 1.61
-     - 1.97, 2.41
-     - 1.19, 1.29
+     - 2.07, 1.87
+     - 3.03, 2.68
+     - 1.70, 1.55
      -
    * - model settled level against the transistors, worst of the nine levels
        (% FS)
@@ -352,21 +354,29 @@ run.
      - model
      - 0.0032
      - 0.0028
-     - 0.0032
+     - 0.0029
+     -
+   * - in-band error of the nominal elements, -6 dBFS sine, where only their
+       charges err (dBFS)
+     - at most -85 at tt
+     - model
+     - -95.7
+     - -95.7
+     - -94.3
      -
    * - mean b of the elements from their toggles, nominal devices (fC/V)
      -
      - model
-     - 15.0
-     - 13.4
-     - 19.5
+     - 17.3
+     - 16.1
+     - 20.9
      -
    * - level coefficient b of the transition charge, charge bench (fC/V)
      - within +/-10
      - ext
      - **21.6**
-     - **19.0**
-     - **27.6**
+     - **18.9**
+     - **28.2**
      -
    * - level coefficient b, same bench (fC/V)
      -
@@ -378,38 +388,38 @@ run.
    * - q_rise + q_fall common to the elements, charge bench (fC)
      - reported
      - ext
-     - -0.129
-     - -0.203
+     - -0.128
+     - -0.204
      - -0.072
      -
    * - node X through the settle steps, lowest and highest (V)
      -
      - ext
      - 0.578, 0.718
-     - 0.545, 0.697
-     - 0.604, 0.723
+     - 0.549, 0.701
+     - 0.601, 0.720
      -
    * - least saturation margin of the cascode through the edges,
        Vds - vdsat (V)
      - at least 0
      - ext
      - 0.037
-     - 0.046
-     - 0.013
+     - 0.049
+     - 0.010
      -
    * - least saturation margin of either switch while it carries 5 uA or
        more, Vds - vdsat (V)
      - at least 0
      - ext
      - 0.058
-     - 0.093
-     - 0.027
+     - 0.091
+     - 0.028
      -
    * - dip of X below its settled value in an edge, worst unit (V)
      - at most 0.05
      - ext
      - 0.043
-     - 0.042
+     - 0.043
      - 0.036
      -
    * - reference loop phase margin (deg)
@@ -510,10 +520,14 @@ within 1 % before the ramp ended. Power is specified at tt alone. The
 mismatch figures hold the threshold mismatch of the PDK alone, because the
 PDK models no current-factor mismatch. The level error and the charge and
 model benches are read on nominal devices, and the inband bench runs in two
-fixed-seed mismatch samples at each corner. The mismatch figures at ss_cold
-and ff_hot were read on the circuits of commit 84ab340, before the latch
-gained its write pull-ups and before the unary trim, and are not rerun. The
-sign-off run is the CI run of commit 9918317 on 2026-12-21.
+fixed-seed mismatch samples at each corner. The in-band error of the nominal
+elements is held at tt alone, as a check of the extracted charges, and is
+printed at the other corners. The mismatch figures at ss_cold and ff_hot were
+read on the circuits of commit 84ab340, before the latch gained its write
+pull-ups and before the unary trim, and are not rerun. The trim step in
+mismatch comes from the trim-spread run, whose trim was decoded by kit cells,
+and was not run again on the switch networks. The sign-off run is the CI run
+of commit 0275324 on 2026-12-21.
 
 The switch drivers make before they break, so one switch conducts through
 every edge. Node X dips by at most 43 mV in an edge, and the cascode and both
@@ -544,10 +558,13 @@ elements once and pulses every element for one cycle against the other seven
 at outn and at outp, with a quiet cycle after each pulse. The charge of each
 edge is read over its own cycle against the DC levels, less the transient's
 slow departure from DC that the quiet cycles show, and q_rise, q_fall and b
-of each element are fitted to its four edges by least squares. The model bench does this on nominal devices and compares the
-nine settled levels of the model with those of the transistors with each
-thermometer code held. The inband bench does it in each mismatch sample and
-runs the model in Verilator for 65536 cycles of the second-order test modulator
+of each element are fitted to its four edges by least squares. The model
+bench does this on nominal devices and compares the nine settled levels of
+the model with those of the transistors with each thermometer code held. It
+then runs the model of the nominal elements through the modulator and the
+shaper as the inband bench does, for the in-band error that their charges
+alone leave. The inband bench does it in each mismatch sample and runs the
+model in Verilator for 65536 cycles of the second-order test modulator
 through the shaper, with a -6 dBFS sine at its input.
 
 The in-band error is the power of y - (a + g v) in the fs/64 band (1.25 MHz),
@@ -563,10 +580,8 @@ The in-band error of the model depends on the input level, and the
 specification's row holds it at -6 dBFS alone. ``make inband-curve`` runs the
 model with the shaper's transition tie-break and, for comparison, with ties
 to the lower index (tb/shaper_index_ties.sv), at inputs from -40 dBFS to
--1 dBFS. The element parameters are those that the sign-off run of commit
-45646a6 extracted for the inband bench at tt sample 1 and ss_cold sample 1,
-before the unary trim and the present mismatch draws. The curve was not run
-again on the present parameters.
+-1 dBFS. The element parameters are those that the sign-off run extracted
+for the inband bench at tt sample 1 and ss_cold sample 1.
 
 .. image:: plots/inband_curve.png
    :width: 90 %
@@ -581,50 +596,59 @@ again on the present parameters.
      - ss_cold, transition ties
      - ss_cold, index ties
    * - -40
-     - -89.4
-     - -87.7
-     - -86.7
-     - **-82.9**
+     - **-84.2**
+     - -87.5
+     - **-81.0**
+     - **-83.9**
    * - -20
-     - -92.0
-     - -95.8
-     - -90.2
-     - -92.5
+     - -91.2
+     - -92.8
+     - -89.3
+     - -89.2
    * - -10
-     - -92.9
-     - -86.4
-     - -91.1
-     - **-84.5**
+     - -90.5
+     - -85.4
+     - -88.6
+     - **-82.8**
    * - -6
-     - -92.7
-     - **-83.4**
      - -91.3
-     - **-82.4**
+     - **-82.5**
+     - -89.1
+     - **-81.3**
    * - -4
-     - **-84.8**
-     - **-80.3**
-     - **-84.3**
-     - **-79.6**
-   * - -3
-     - **-80.4**
-     - **-78.9**
+     - **-83.2**
      - **-79.7**
-     - **-78.4**
+     - **-82.0**
+     - **-78.7**
+   * - -3
+     - **-79.2**
+     - **-77.8**
+     - **-78.1**
+     - **-76.9**
    * - -1
-     - **-75.7**
-     - **-75.3**
-     - **-75.3**
-     - **-75.0**
+     - **-75.2**
+     - **-74.4**
+     - **-74.5**
+     - **-73.8**
 
-Figures in dBFS, in bold where they exceed -85 dBFS. With the transition
-tie-break four elements change in every cycle up to -3 dBFS (3.3 at -1 dBFS),
-and the error stays at or below -86.7 dBFS from -40 dBFS to -6 dBFS. With
-index ties the count of transitions follows the signal (7.7 a cycle at
--40 dBFS, 5.4 at -6 dBFS) and the error exceeds the limit at -6 dBFS. Above
--6 dBFS neither rule holds -85 dBFS, and both reach about -75 dBFS at
--1 dBFS. The cause near full scale has not been analysed. The full table,
-with the transitions, is doc/plots/inband_curve.txt, written by the same
-target.
+Figures in dBFS from the model, in bold where they exceed -85 dBFS. With the
+transition tie-break 4.00 elements change a cycle from -10 dBFS to -3 dBFS,
+4.06 at -40 dBFS and -20 dBFS, and 3.3 at -1 dBFS. The error stays at or below
+-88.6 dBFS from -20 dBFS to -6 dBFS, but at -40 dBFS it rises to -84.2 dBFS at
+tt and -81.0 dBFS at ss_cold, above the limit, where index ties give
+-87.5 dBFS and -83.9 dBFS. On the parameters of the sign-off run of commit
+45646a6 the transition tie-break gave -89.4 dBFS and -86.7 dBFS at -40 dBFS.
+With index ties the count of transitions follows the signal (7.7 a cycle at
+-40 dBFS, 5.4 at -6 dBFS), and the error exceeds the limit at -6 dBFS at both
+corners, and at ss_cold also at -10 dBFS and -40 dBFS. Above -6 dBFS neither
+rule holds -85 dBFS, and both reach -73.8 dBFS to -75.2 dBFS at -1 dBFS. The
+causes at -40 dBFS and near full scale have not been analysed.
+
+The -6 dBFS point of the curve is a sine of 2.005 levels amplitude, against
+exactly 2 levels in the inband bench, so the curve gives -91.3 dBFS at tt
+sample 1 where the bench gives -91.0 dBFS, and -89.1 dBFS at ss_cold sample 1
+where the bench gives -88.9 dBFS. The full table, with the transitions and the
+-2 dBFS point, is doc/plots/inband_curve.txt, written by the same target.
 
 Plots
 -----
@@ -648,13 +672,18 @@ captions name.
 .. figure:: plots/inband.png
 
    Spectrum of the error y - (a + g v) of the model in ss_cold sample 2, the
-   worst of the six in-band runs at -89.4 dBFS, and in tt sample 1, the
-   worse of the two runs at tt at -91.4 dBFS, in dBFS per bin against a
+   worst of the six in-band runs at -87.1 dBFS, and in tt sample 2, the
+   worse of the two runs at tt at -88.7 dBFS, in dBFS per bin against a
    full-scale sine, Hann window, 65536 cycles. The fs/64 band is shaded. The
    peak at the fundamental, 0.404 MHz, lies in the bins that the in-band
-   figure leaves out. No harmonic of the fundamental stands above the shaped
-   floor, which rises toward the band edge. Inband bench of the sign-off run,
-   model.
+   figure leaves out. The second and third harmonics, at 0.808 MHz and
+   1.212 MHz, stand more than 20 dB above the shaped floor around them,
+   which rises toward the band edge. Over seven bins each they hold
+   -92.0 dBFS and -95.1 dBFS in ss_cold sample 2 and -93.7 dBFS and
+   -95.7 dBFS in tt sample 2, and without them the two in-band figures would
+   be -89.9 dBFS and -91.8 dBFS. The second harmonic lies between -92.0 dBFS
+   and -98.6 dBFS in the six runs, and its cause has not been analysed.
+   Inband bench of the sign-off run, model.
 
 .. figure:: plots/temperature.png
 
@@ -669,7 +698,7 @@ captions name.
    Full scale at each trim code (top) and the step between neighbouring codes
    in % of the code-centre value (bottom), tt, 27 C, 1.8 V, nominal devices.
    The steps shrink slowly with the code as the chain bends the law.
-   Trim-curve run, ext.
+   Trim-curve run, on the kit-cell decode of the trim, ext.
 
 .. figure:: plots/noise.png
 
@@ -694,7 +723,7 @@ the loads are noiseless in the bench, because they stand for the reference
 source and the loop filter's virtual grounds. The output is Ip - In, read
 through 0 V sources in series with the outputs. The in-band figures integrate
 the density from 10 Hz to fs/64 = 1.25 MHz. The lower bound of 10 Hz counts
-more flicker noise than 100 Hz would, and the figures from 100 Hz are 0.16 dB
+more flicker noise than 100 Hz would, and the figures from 100 Hz are 0.14 dB
 to 0.25 dB lower. dBFS is taken against a full-scale sine of 400 uA
 amplitude (283 uA rms).
 
@@ -708,12 +737,12 @@ amplitude (283 uA rms).
      - ff_hot
    * - level 4, in band (nA rms)
      - 17.08
-     - 18.39
-     - 15.85
+     - 18.40
+     - 15.84
    * - level 4, in band (dBFS)
      - -84.38
      - -83.74
-     - -85.03
+     - -85.04
    * - level 4, density at 10 kHz (pA/rtHz)
      - 40.6
      - 46.3
@@ -724,8 +753,8 @@ amplitude (283 uA rms).
      - 11.2
    * - level 8, in band (nA rms)
      - 61.04
-     - 64.71
-     - 57.49
+     - 64.72
+     - 57.48
    * - level 8, in band (dBFS)
      - -73.32
      - -72.81
@@ -768,13 +797,14 @@ the band edge.
      - 4.8
    * - mirror
      - 83.0
-     - 83.5
+     - 83.4
      - 82.8
    * - of which the unit input branch (segments and cascode)
      - 62.4
      - 64.6
      - 60.3
-   * - of which the trim chain (copy of Iref, cells, summing diode and copy)
+   * - of which the trim chain (copy of Iref, cells and their switches,
+       summing diode and copy)
      - 20.6
      - 18.9
      - 22.5
@@ -802,7 +832,7 @@ bias chain alone.
 
 The resistors make noise in these runs. With the 8 kohm reference resistor
 made noiseless, the in-band noise at level 8 loses a part of 7.6 nA rms at tt
-(7.5 nA at ss_cold and 7.4 nA at ff_hot), 1.4 % to 1.7 % of its power. That
+(7.5 nA at ss_cold and 7.4 nA at ff_hot), 1.3 % to 1.7 % of its power. That
 part is the resistor's thermal noise, carried to the output with the
 reference current.
 
@@ -860,10 +890,13 @@ to exactly 100 %.
 Trim step in mismatch
 ---------------------
 
-The law's own step is 4/308 = 1.2987 %, and the chain bends it to 1.2970 % to
-1.2972 % at its largest on nominal devices (trim bench). The trim-spread run
-trimmed 30 fixed-seed mismatch samples at tt, each from its own 32 measured
-codes, on the circuits of commit 9918317.
+The law's own step is 4/308 = 1.2987 %, and the chain bends it to 1.2972 % to
+1.2973 % at its largest on nominal devices (trim bench, sign-off run). The
+trim-spread run trimmed 30 fixed-seed mismatch samples at tt, each from its
+own 32 measured codes, on the circuits of commit 9918317, whose trim legs
+were switched by a decode of kit cells. It was not run again on the switch
+networks, which moved the largest nominal step at tt from 1.2971 % to
+1.2973 %.
 
 .. list-table::
    :header-rows: 1
@@ -889,7 +922,7 @@ codes, on the circuits of commit 9918317.
 runs a leg of four cells carries the spread of a single cell, because the kit
 gives the copies of an instance with m = 4 one draw and does not scale it, so
 the spread of each step is about twice that of four independent cells. With
-independent cells the margin of 0.0028 % between the largest nominal step and
+independent cells the margin of 0.0027 % between the largest nominal step and
 the limit is still only about 1.5 standard deviations of a step, so most parts
 would have at least one of their 31 steps over 1.3 %. The binary trim before
 gave 1.313 % to 1.662 % in every sample. The span at code 0 runs from
@@ -1060,8 +1093,8 @@ pending list, and the items below are not signed off.
    * - Item
      - State
    * - level coefficient b of the transition charge
-     - Missed at every corner on the extracted array, 21.6 fC/V at tt, 19.0
-       at ss_cold and 27.6 at ff_hot, against +/-10 fC/V. The
+     - Missed at every corner on the extracted array, 21.6 fC/V at tt, 18.9
+       at ss_cold and 28.2 at ff_hot, against +/-10 fC/V. The
        make-before-break drivers keep both switches conducting in
        saturation for about 0.5 ns of each edge, and the switches' barrier
        lowering splits the current by Vp - Vn in that time. With the
@@ -1069,24 +1102,27 @@ pending list, and the items below are not signed off.
        first order, and the in-band row is met. The attempts are listed in
        Design notes, Switch drive.
    * - trim step in mismatch
-     - Met on nominal devices at every corner (1.2970 % to 1.2972 %), but 27
+     - Met on nominal devices at every corner (1.2972 % to 1.2973 %), but 27
        of 30 mismatch samples at tt have a step over 1.3 % (1.294 % to
-       1.313 %), and 4 of them span less than +/-20 % on one side. The law
-       steps by 1.2987 % to absorb the bend of the chain, which leaves little
-       room for the legs' mismatch. No row holds the spread.
+       1.313 %), and 4 of them span less than +/-20 % on one side, in the
+       trim-spread run on the kit-cell decode of the trim. The law steps by
+       1.2987 % to absorb the bend of the chain, which leaves little room
+       for the legs' mismatch. No row holds the spread.
    * - settling stretch
      - 2.148 ns at ss_cold against the 2.0 ns stretch, which gates nothing.
        The 3.0 ns row is met at every corner.
    * - in-band stretch
-     - -89.4 dBFS to -91.8 dBFS in the six runs against the -92 dBFS
+     - -87.1 dBFS to -91.4 dBFS in the six runs against the -92 dBFS
        stretch, which gates nothing. The -85 dBFS row is met in every run.
-       Another set of mismatch draws of the same circuits gave -83.7 dBFS at
-       ss_cold sample 2 (Design notes, Simulation), so the two samples a
-       corner do not bound every part.
-   * - in-band error near full scale
+       Another set of mismatch draws, taken with the bias blocks placed
+       before the array, gave -83.7 dBFS at ss_cold sample 2 (Design notes,
+       Simulation), so the two samples a corner do not bound every part.
+   * - in-band error at other input levels
      - No row of the specification holds it. At -3 dBFS input the model
-       gives about -79 dBFS at tt sample 1 with either tie rule (see the
-       In-band error against input level).
+       gives -79.2 dBFS at tt sample 1 with the transition tie-break and
+       -77.8 dBFS with index ties. At -40 dBFS the transition tie-break gives
+       -84.2 dBFS at tt and -81.0 dBFS at ss_cold, over the -85 dBFS of the
+       -6 dBFS row (see In-band error against input level).
    * - output noise
      - Not a row of the specification, and not in the model. The figures are
        estimates from .noise of the static circuit. At level 8 the estimate
@@ -1104,10 +1140,10 @@ Runs
    * - Run
      - Command and conditions
    * - sign-off run
-     - ``signoff run signoff/elvane.toml`` in the CI run of commit 9918317
-       on 2026-12-21 (fresh clone, empty HOME, 8 cores), signoff 1.6c,
-       SIGNOFF OPEN with only ``charge_b`` pending. Its circuits, RTL and
-       benches are those of this datasheet.
+     - ``signoff run signoff/elvane.toml`` in the CI run of commit 0275324
+       on 2026-12-21 (fresh clone, empty HOME, pinned to six cores), signoff
+       1.6c, SIGNOFF OPEN with only ``charge_b`` pending. Its circuits, RTL
+       and benches are those of this datasheet.
    * - flow run
      - ``signoff sim signoff/elvane.toml flow`` on 2026-12-21, pinned to two
        cores, with the flow settings and RTL of this datasheet (those of
@@ -1118,8 +1154,11 @@ Runs
        the circuits of commit 45646a6 on 2026-12-20, whose array and drivers
        are those of this datasheet.
    * - array sign-off run
-     - ``signoff run signoff/array.toml`` in the same CI run, SIGNOFF PASS,
-       which gives the area of the drawn array.
+     - ``signoff run signoff/array.toml`` in the CI run of commit 9918317 on
+       2026-12-21, SIGNOFF PASS, which gives the area of the drawn array. In
+       the CI run of commit 0275324 the same array passed DRC, LVS and its
+       settle bench, but the run ended in SIGNOFF FAIL because the build of
+       its planted layout fault failed.
    * - sweep run
      - ``make sweep`` at commit 995ccf8 with uncommitted changes on
        2026-12-20, signoff 1.6c, on the circuits of commit 84ab340 before the
@@ -1128,14 +1167,20 @@ Runs
        the sweep results). Its tables are the sweep results.
    * - trim-spread run
      - ``make trim-spread`` at commit be562f6 on 2026-12-21, whose circuits
-       are those of 9918317, 30 fixed-seed samples at tt.
+       are those of 9918317 with the kit-cell decode of the trim, 30
+       fixed-seed samples at tt. It was not run again on the switch
+       networks.
    * - trim-curve run
      - ``make trim-curve`` on the circuits of commit 9918317 on 2026-12-21,
-       the sweep's trim spread bench on nominal devices at tt.
+       with the kit-cell decode of the trim, the sweep's trim spread bench on
+       nominal devices at tt. It was not run again on the switch networks.
    * - noise run
      - ``make datasheet-noise`` on the circuits of commit 9918317 on
        2026-12-21, the noise bench at the three corners. Its figures equal
-       those of the sign-off run.
+       those of the CI run of commit 9918317. At tt, the corner of the noise
+       plot, they equal those of the sign-off run to the digits of the noise
+       tables, and at ss_cold and ff_hot they differ from them by at most
+       one in the last digit.
    * - power-by-block run
      - ``make power-blocks`` on the circuits of commit fb01458 on
        2026-12-21, the power-by-block bench at tt over 128 cycles, 780 s
