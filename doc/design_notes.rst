@@ -918,11 +918,13 @@ In-band row moved by the order of the mismatch draws
    earlier draws and figures, so the miss is the draw and not the circuit.
    The array is now the first instance of the top level, so that its draws,
    which set the in-band figures, no longer move when a bias block changes,
-   as they will when the bias blocks are drawn. In its draws the six runs
-   give the figures of the results table. Three sets of draws have been
-   seen, and the in-band figure at ss_cold ranged from -83.7 to -89.2 dBFS
-   over them, so the two samples a corner of the row do not bound the
-   spread of parts.
+   as they will when the bias blocks are drawn. The draws still follow the
+   order of the array's own devices, so the merged netlist of the whole-DAC
+   runs (see Whole-DAC runs on every finger of the extraction) draws other
+   samples than Magic's netlist did. Four sets of draws have now been seen,
+   and the in-band figure at ss_cold ranged from -83.7 to -89.2 dBFS over
+   them, so the two samples a corner of the row do not bound the spread of
+   parts.
 
 Transient stalled at a clock edge
    With the XSPICE bridges of the co-simulation in a deck, the power and levels
