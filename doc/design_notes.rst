@@ -922,7 +922,7 @@ In-band row moved by the order of the mismatch draws
    order of the array's own devices, so the merged netlist of the whole-DAC
    runs (see Whole-DAC runs on every finger of the extraction) draws other
    samples than Magic's netlist did. Four sets of draws have now been seen,
-   and the in-band figure at ss_cold ranged from -83.7 to -89.2 dBFS over
+   and the in-band figure at ss_cold ranged from -83.7 to -90.2 dBFS over
    them, so the two samples a corner of the row do not bound the spread of
    parts.
 
