@@ -707,7 +707,7 @@ captions name.
 
 .. figure:: array_layout.png
 
-   The drawn array, 386.0 um x 79.5 um (30,673 um2), from the array sign-off
+   The drawn array, 478.2 um x 82.4 um (39,384 um2), from the array sign-off
    run, drawn by ``make layout-plot``.
 
 Output noise
@@ -1154,11 +1154,11 @@ Runs
        the circuits of commit 45646a6 on 2026-12-20, whose array and drivers
        are those of this datasheet.
    * - array sign-off run
-     - ``signoff run signoff/array.toml`` in the CI run of commit 9918317 on
-       2026-12-21, SIGNOFF PASS, which gives the area of the drawn array. In
-       the CI run of commit 0275324 the same array passed DRC, LVS and its
-       settle bench, but the run ended in SIGNOFF FAIL because the build of
-       its planted layout fault failed.
+     - ``signoff run signoff/array.toml`` in the CI run of commit 207993d on
+       2026-12-21 (six cores), SIGNOFF PASS, which gives the area of the drawn
+       array. The array is that of commit 0275324, whose own CI run ended in
+       SIGNOFF FAIL for the array only because the build of its planted
+       layout fault also built the merged netlist and stopped at LVS.
    * - sweep run
      - ``make sweep`` at commit 995ccf8 with uncommitted changes on
        2026-12-20, signoff 1.6c, on the circuits of commit 84ab340 before the

@@ -1267,6 +1267,27 @@ Element extraction over 109 cycles
    0.01 fC. An in-band run took 487 s at tt on a loaded machine, against
    872 s to 953 s in CI: 61 s of dc, 404 s of toggles and 22 s of Verilator.
 
+Sign-off time on the pulsed extraction
+   With the pulsed extraction, the in-band record in Verilator, the merged
+   array netlist, the switch networks of the trim and the shorter flow, a
+   clean CI run of commit 207993d pinned to six cores took 38 minutes and
+   169 CPU-minutes, and one of commit 0275324 pinned to two cores took
+   86 minutes and 161 CPU-minutes, side by side on 2026-12-21, against
+   48 minutes and 274 CPU-minutes on eight cores for commit ee4a82f the day
+   before. That is still twice the 80 CPU-minutes that would leave room for
+   the return-to-split mode and the 17-level version on two cores. The
+   in-band runs took 381 s to 596 s each (78 s of dc over 18 codes, about
+   460 s of toggles and 20 s of Verilator at tt sample 1), against 872 s to
+   953 s. The toggles have 68 cycles against 109 but 43 edges against 33,
+   and a transient's time follows its edges more than its cycles, so the
+   refresh and the four opening pulses cost a quarter of it. An edge took
+   about half the time it did, from the merged netlist (18 % in a toggle
+   transient side by side) and the switch networks (20 % in the settle
+   bench). The next savings are in the opening pulses, the charge bench's
+   swaps (13 minutes, four cycles a code), the two array faults that each
+   build the layout and run the settle bench at three corners (12 minutes),
+   and the 30 mismatch runs, whose time is mostly start-up.
+
 Logic
 -----
 

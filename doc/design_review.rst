@@ -327,6 +327,6 @@ version, which are not built yet.
        in-band record runs in Verilator, the whole-DAC benches simulate the
        array with its fingers merged and its dummies dropped, and the flow
        is shortened.
-     - the time of CI on 8 cores and pinned to 2, and the time of each bench,
+     - the time of CI on six cores and pinned to two, and the time of each bench,
        in the README; the old and new extraction side by side in the design
        notes.

@@ -122,7 +122,7 @@ do not bound the in-band error of every part.
 
 The drawn array passes `signoff run signoff/array.toml` (SIGNOFF PASS): no
 DRC error in KLayout's deck or Magic's rules, an LVS match, and the planted
-layout fault caught by LVS, in the CI run of commit 9918317 on 2026-12-21.
+layout fault caught by LVS, in the CI run of commit 207993d on 2026-12-21.
 Its figures are below. The wiring capacitances were read on the layout before the
 make-before-break drivers and were not read again.
 
@@ -255,6 +255,46 @@ and `signoff run signoff/array.toml` signs off the drawn array alone (DRC, LVS,
 extraction and its settling). Only a last line of SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that every failure is on the list in `signoff/pending`.
 The datasheet is `doc/datasheet.rst`.
+
+### Time of CI
+
+`.ci/run` installs what it needs, builds everything from source, runs the
+tests and signs off both configurations. Clean runs on fresh clones with an
+empty HOME, on this machine kind (Intel Xeon at 2.0 GHz), took:
+
+| Commit | Cores | Wall time | CPU time, user + system |
+|---|---|---|---|
+| ee4a82f, the element toggles of 109 cycles, the in-band record in Icarus, every finger of Magic's extraction and the kit-cell decode (2026-12-20) | 8 | 48 min 13 s | 274 CPU-minutes |
+| 207993d, the present sign-off (2026-12-21) | 6 (`taskset -c 2-7`) | 38 min 0 s | 169 CPU-minutes |
+| 0275324, the same sign-off (2026-12-21) | 2 (`taskset -c 0,1`) | 1 h 26 min 1 s | 161 CPU-minutes |
+
+The two runs of 2026-12-21 ran side by side on separate cores. The run on two
+cores failed only at the array's planted fault, whose build then also built the
+merged netlist and stopped at LVS; 207993d gives the netlist its own target,
+and its array sign-off pinned to two cores passed (SIGNOFF PASS) in 2 min 39 s. The time of each
+bench, summed over its runs from their run folders (wall time, with the other
+benches beside it):
+
+| Bench | Runs | ee4a82f (min) | 207993d (min) |
+|---|---|---|---|
+| inband | 6 | 90.5 | 54.2 |
+| model | 3 | 43.1 | 22.2 |
+| flow | 1 | 23.3 | 14.2 |
+| charge | 3 | 20.0 | 12.8 |
+| levels | 3 | 17.3 | 9.6 |
+| power | 1 | 13.8 | 8.1 |
+| mismatch | 30 | 13.4 | 7.2 |
+| settle | 3 | 11.1 | 6.5 |
+| startup | 6 | 6.8 | 3.7 |
+| trim | 3 | 6.2 | 2.9 |
+| noise | 3 | 4.9 | 2.7 |
+| logic | 1 | 3.5 | 3.1 |
+| pm | 3 | 1.7 | 1.0 |
+| planted faults | 5, then 6 | 19.8 | 19.8 |
+
+The sign-off is not yet within the 80 CPU-minutes that would leave room for
+the return-to-split mode and the 17-level version on two cores. The design notes give what each change
+saved and the next ones (Sign-off time on the pulsed extraction).
 
 ## Layout of the repository
 
