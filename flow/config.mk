@@ -10,8 +10,9 @@ export SDC_FILE      = $(flow_dir)/constraint.sdc
 export DIE_AREA  = 0 0 220 220
 export CORE_AREA = 10 10 210 210
 
-# placement at 0.45 against the platform's 0.60 leaves the router room, and
-# detailed routing of the rank logic then takes a third less time
+# a target of 0.45 against the platform's 0.60 leaves the router room, and
+# detailed routing of the rank logic then takes a third less time; the placer
+# lifts the target to about 0.51 (GPL-0302) and timing-driven placement further
 export PLACE_DENSITY = 0.45
 
 # timing corners
