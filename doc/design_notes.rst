@@ -1247,8 +1247,8 @@ Element extraction over 109 cycles
 
    The element currents are the same dc figures. q_rise + q_fall moved by
    +0.11 fC to +0.27 fC at tt and ss_cold and by +0.05 fC to +0.26 fC at
-   ff_hot, and b by +1.3 fC/V to +3.3 fC/V at tt and ss_cold and by
-   +0.3 fC/V to +1.6 fC/V at ff_hot, and the shift of q_rise + q_fall was
+   ff_hot, and b by +1.3 fC/V to +3.3 fC/V at tt, +0.8 fC/V to +3.6 fC/V
+   at ss_cold and +0.3 fC/V to +1.7 fC/V at ff_hot, and the shift of q_rise + q_fall was
    common to the elements within 0.06 fC at tt and 0.11 fC at the other
    corners. That is more than the null test's bound, and
    its cause is the rise against all others at outn, which the old schedule
