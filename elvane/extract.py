@@ -18,7 +18,7 @@ QUIET = 1
 HOLD = 3
 
 # A driver's release node floats from the dc start until its element first falls, and an
-# element's first rise is 3.5 ps early, so every element moves once before the toggles.
+# element's first rise comes 3.5 ps late, so every element moves once before the toggles.
 # Each background then opens with pulses of the last element that are not read, because
 # the pulses move the switch drive's working point, and the transient's departure from dc
 # settles only after about two of them.
@@ -208,9 +208,10 @@ def toggle_charges(record, dc, currents, period=PERIOD):
     if offsets is None:
         return None
 
+    read = read_cycles()
     edges = []
     for index, window in enumerate(windows):
-        if window["cycle"] not in read_cycles():
+        if window["cycle"] not in read:
             continue
         rises, falls = window["code"] & ~window["before"], window["before"] & ~window["code"]
         if bin(rises | falls).count("1") != 1:
