@@ -1252,7 +1252,7 @@ Element extraction over 109 cycles
    common to the elements within 0.06 fC at tt and 0.11 fC at the other
    corners. That is more than the null test's bound, and
    its cause is the rise against all others at outn, which the old schedule
-   read as the first rise of each element in the run, 0.35 fC early. With
+   read as the first rise of each element in the run, 3.5 ps late. With
    every rise in the working state the four edges of an element also fit the
    model better: the largest residual of the fit fell from 0.007 fC to
    0.12 fC over the six old runs to 0.002 fC to 0.038 fC. The in-band figures
