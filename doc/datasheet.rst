@@ -142,9 +142,9 @@ its release must be synchronised to clk.
      - 0.5 ns to 5.5 ns
      - flow constraint, met in the routed shaper, flow run
    * - latch hold after the rising edge
-     - 0.3 ns
-     - requirement of the latch, not measured; the flow holds sel for 0.5 ns
-       after the edge
+     - at least the 0.5 ns that the flow holds sel
+     - not measured; a hold of 0.3 ns fails at ss_cold, where the new code
+       reaches the outputs before the falling edge
    * - output moves
      - falling clk edge
      - latch circuit
@@ -443,7 +443,9 @@ run.
      - 1.424
      - 1.261
      -
-   * - switch-drive loop phase margin (deg)
+   * - switch-drive loop phase margin, broken at the replica switch's gate
+       alone, where the path through the replica drain resistor stays closed
+       (deg)
      - at least 55
      - ext
      - 71.0
@@ -689,9 +691,9 @@ captions name.
 
    Full-scale error at 1.8 V over temperature, each process corner at its own
    res and cap and at its 27 C production code. From the committed results of
-   the sweep run (``make sweep``), ext, read on the circuits of commit
-   84ab340, before the latch gained its write pull-ups, which do not touch
-   the bias path.
+   the sweep run (``make sweep``), ext, read again on the unary trim at
+   commit be562f6 with uncommitted changes, with the kit-cell decode of the
+   trim.
 
 .. figure:: plots/trim.png
 
@@ -1019,10 +1021,11 @@ read again on the current circuits, so they can differ there.
      - 1.26
 
 Every crossing meets its full-scale error after trim (-0.72 % to +0.49 %), both
-phase margins (65.9 deg or more), start-up, settling to 3 ns and the level
-error. On those circuits ss_cold_rc_low missed the 2.0 ns stretch of settling
-by 0.001 ns, and b missed its 10 fC/V at every crossing. The start-up column
-is the 1 us ramp.
+phase margins (65.9 deg or more; the switch-drive loop broken at the replica
+switch's gate alone, where the path through the replica drain resistor stays
+closed), start-up, settling to 3 ns and the level error. On those circuits
+ss_cold_rc_low missed the 2.0 ns stretch of settling by 0.001 ns, and b
+missed its 10 fC/V at every crossing. The start-up column is the 1 us ramp.
 
 Full scale over temperature
 ---------------------------
@@ -1030,9 +1033,12 @@ Full scale over temperature
 The reference current is vref / R, with R a res_high_po resistor, so full
 scale moves with 1/R. With the kit's tc1 and tc2 about tnom = 30 C, 1/R moves
 by +2.9 % at -40 C and by -5.8 % at 125 C against 27 C (Design review,
-Findings on the plan, No. 10). The sweep run measured full scale at 1.8 V at
-each process corner's 27 C code, on the circuits of commit 84ab340, before
-the latch gained its write pull-ups, which do not touch the bias path.
+Findings on the plan, No. 10). The sweep run measured full scale at 1.8 V
+again on the unary trim, at commit be562f6 with uncommitted changes on
+2026-12-21, with the kit-cell decode of the trim, at each process corner's
+locked res and cap and at the code that the trim procedure finds there at
+27 C: code 16 at tt, 27 at ss with res and cap high and 5 at ff with res and
+cap low.
 
 .. list-table::
    :header-rows: 1
@@ -1046,12 +1052,12 @@ the latch gained its write pull-ups, which do not touch the bias path.
      - ff, -40 C
      - ff, 125 C
    * - measured
-     - +2.66
-     - -4.63
-     - +2.56
-     - -5.12
-     - +2.37
-     - -0.82
+     - +2.68
+     - -5.26
+     - +2.59
+     - -5.26
+     - +2.73
+     - -5.10
    * - resistor alone, 1/R
      - +2.9
      - -5.8
@@ -1061,24 +1067,25 @@ the latch gained its write pull-ups, which do not touch the bias path.
      - -5.8
    * - not resistor, measured over resistor
      - -0.2
-     - +1.2
+     - +0.6
      - -0.3
+     - +0.6
+     - -0.2
      - +0.7
-     - -0.5
-     - +5.3
 
-The measured changes are taken from the full-scale currents of the sweep
-run, 409.53 uA, 398.91 uA and 380.45 uA at tt, 411.66 uA, 401.39 uA and
-380.85 uA at ss and 410.2 uA, 400.7 uA and 397.4 uA at ff, at -40 C, 27 C and
-125 C.
+The measured changes are taken from the full-scale currents of that run,
+411.22 uA, 400.50 uA and 379.45 uA at tt, 412.61 uA, 402.19 uA and 381.02 uA
+at ss and 413.09 uA, 402.12 uA and 381.63 uA at ff, at -40 C, 27 C and
+125 C. Full scale itself rises by 2.6 % to 2.7 % at -40 C and falls by 5.1 %
+to 5.3 % at 125 C at every process corner, within 0.7 % of the resistor
+alone.
 
 An ADC whose input resistors are res_high_po converts the input current
 Vin / R_in. Its loop gain, full scale against input current, goes with
 R / R_in, so the resistors' temperature coefficient cancels to first order
 when R and R_in are of the same kind and at the same temperature. The drift
-left to such an ADC is the part that is not resistor, -0.2 % to +1.2 % at tt
-between -40 C and 125 C, and up to +5.3 % at the ff corner at 125 C, with vref
-held at 0.4 V. The cause of the larger part at ff has not been analysed.
+left to such an ADC is the part that is not resistor, -0.3 % to +0.7 % at
+every process corner between -40 C and 125 C, with vref held at 0.4 V.
 
 What is not signed off
 ----------------------

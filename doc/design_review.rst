@@ -302,6 +302,12 @@ Cases from the review of the drawn design
        (247 + 4k)/309 could not absorb, as the design notes record.
      - ``trim_step``, ``trim_span_low`` and ``trim_span_high`` at every
        corner.
+   * - 35
+     - Documents gave a 0.3 ns latch hold, which fails at ss_cold, ff drift
+       from before the unary trim, and a drive-loop margin whose break leaves
+       a path closed.
+     - README and datasheet corrected.
+     - no row.
 
 Cases from the review of the return-to-split mode and the 17-level version
 --------------------------------------------------------------------------

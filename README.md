@@ -53,7 +53,7 @@ are named under the table.
 | in-band error of the nominal elements, -6 dBFS sine (dBFS) | at most -85 at tt | model | -95.7 | -95.7 | -94.3 |
 | mean q_rise + q_fall and mean b of the elements, nominal devices (fC, fC/V) | | model | -0.123, 17.3 | -0.218, 16.1 | -0.075, 20.9 |
 | switch-drive supply vhi at DC (V) | | ext | 1.367 | 1.424 | 1.261 |
-| switch-drive loop phase margin (deg) | at least 55 | ext | 71.0 | 91.0 | 68.2 |
+| switch-drive loop phase margin, broken at the replica switch's gate alone, where the path through the replica drain resistor stays closed (deg) | at least 55 | ext | 71.0 | 91.0 | 68.2 |
 | switch-drive loop unity-gain frequency (MHz) | | ext | 3.33 | 2.83 | 3.16 |
 | switch-drive start-up after a 1 us and a 100 us ramp (us) | at most 10 | ext | 2.10, 0 | 2.08, 0 | 2.37, 0 |
 | full-scale error after trim, 27 C, 1.8 V (%) | within +/-2 | ext | +0.13 | +0.56 | +0.53 |
@@ -184,7 +184,7 @@ clk, since the flow does not time it.
 | level setup time before the rising edge, ss_n40C_1v60 with a 5 % derate | 3.45 ns |
 | level hold time after the rising edge | 0.02 ns |
 | sel valid after the rising edge | 0.5 ns to 5.5 ns |
-| latch hold after the rising edge | 0.3 ns |
+| latch hold after the rising edge | at least the 0.5 ns that the flow holds sel; not measured, and a hold of 0.3 ns fails at ss_cold, where the new code reaches the outputs before the falling edge |
 | output moves | falling clk edge |
 | trim full-scale law | I_unit = Iref x (246 + 4k) / 308, k = 0 to 31 |
 
