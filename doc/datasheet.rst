@@ -691,9 +691,8 @@ captions name.
 
    Full-scale error at 1.8 V over temperature, each process corner at its own
    res and cap and at its 27 C production code. From the committed results of
-   the sweep run (``make sweep``), ext, read again on the unary trim at
-   commit be562f6 with uncommitted changes, with the kit-cell decode of the
-   trim.
+   the sweep run (``make sweep``), ext, read on the unary trim at commit
+   be562f6 with uncommitted changes, with the kit-cell decode of the trim.
 
 .. figure:: plots/trim.png
 
@@ -1033,12 +1032,11 @@ Full scale over temperature
 The reference current is vref / R, with R a res_high_po resistor, so full
 scale moves with 1/R. With the kit's tc1 and tc2 about tnom = 30 C, 1/R moves
 by +2.9 % at -40 C and by -5.8 % at 125 C against 27 C (Design review,
-Findings on the plan, No. 10). The sweep run measured full scale at 1.8 V
-again on the unary trim, at commit be562f6 with uncommitted changes on
-2026-12-21, with the kit-cell decode of the trim, at each process corner's
-locked res and cap and at the code that the trim procedure finds there at
-27 C: code 16 at tt, 27 at ss with res and cap high and 5 at ff with res and
-cap low.
+Findings on the plan, No. 10). The sweep run measured full scale at 1.8 V on
+the unary trim, at commit be562f6 with uncommitted changes on 2026-12-21,
+with the kit-cell decode of the trim, at each process corner's locked res
+and cap and at the code that the trim procedure finds there at 27 C: code 16
+at tt, 27 at ss with res and cap high and 5 at ff with res and cap low.
 
 .. list-table::
    :header-rows: 1
@@ -1076,9 +1074,7 @@ cap low.
 The measured changes are taken from the full-scale currents of that run,
 411.22 uA, 400.50 uA and 379.45 uA at tt, 412.61 uA, 402.19 uA and 381.02 uA
 at ss and 413.09 uA, 402.12 uA and 381.63 uA at ff, at -40 C, 27 C and
-125 C. Full scale itself rises by 2.6 % to 2.7 % at -40 C and falls by 5.1 %
-to 5.3 % at 125 C at every process corner, within 0.7 % of the resistor
-alone.
+125 C.
 
 An ADC whose input resistors are res_high_po converts the input current
 Vin / R_in. Its loop gain, full scale against input current, goes with
